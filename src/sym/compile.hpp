@@ -1,0 +1,61 @@
+#pragma once
+
+#include "geom/layers.hpp"
+#include "geom/region.hpp"
+#include "geom/rules.hpp"
+#include "spec/spec.hpp"
+#include "sym/sym.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace aslew::sym {
+
+struct Label {
+    std::string net;
+    int x = 0;
+    int y = 0;
+};
+
+struct PortView {
+    std::string name;
+    std::string direction;  // INPUT, OUTPUT, INOUT
+    std::string use;        // SIGNAL, POWER, GROUND
+};
+
+struct Slice {
+    std::string name;
+    int width = 0;
+    int height = 0;
+    std::map<std::string, geom::Region> layers;  // by kit layer name, merged
+    // conducting shapes by layer and net, for the short check and the LEF
+    std::map<std::string, std::map<std::string, geom::Region>> nets;
+    std::vector<PortView> ports;
+    std::vector<Label> labels;
+};
+
+// the template numbers in nm, checked against the kit's grid and rules
+struct Template {
+    int pitch = 0;
+    int height = 0;
+    int rail_width = 0;
+    int nwell_bottom = 0;
+    int nwell_top = 0;
+    int nwell_overhang = 0;
+    int psd_bottom = 0;
+    int psd_top = 0;
+    int psd_tap_half = 0;
+    int tap_half = 0;
+    int vertical_pitch = 0;
+    int vertical_offset = 0;
+    int horizontal_pitch = 0;
+    int horizontal_offset = 0;
+    std::string site;
+};
+
+Template make_template(const spec::Spec& spec, const geom::Rules& rules);
+
+Slice compile(const Source& source, const Template& slice, const geom::Rules& rules);
+
+}
