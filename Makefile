@@ -1,0 +1,56 @@
+BUILD := build
+PROGRAM_BUILD := $(BUILD)/program
+ASLEW := $(PROGRAM_BUILD)/aslew
+CELLS := asdly asswd
+JOBS ?= $(shell nproc)
+
+# Debian packages that the build and the tests use; the EDA tools and the kit are on the machine
+PACKAGES := cmake g++ make pkgconf rsync libboost-dev libtomlplusplus-dev nlohmann-json3-dev \
+            libcli11-dev catch2
+
+SLICES := $(foreach c,$(CELLS),$(BUILD)/slices/$(c).gds)
+NETLISTS := $(foreach c,$(CELLS),$(BUILD)/schematics/$(c).spice)
+
+SHELL := /bin/bash
+
+.PHONY: all setup packages program slices schematics test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: slices schematics
+
+packages:
+	@echo $(PACKAGES)
+
+setup:
+	@missing=""; for p in $(PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" != 0 ]; then echo "make setup: missing Debian packages:$$missing (run as root)"; exit 1; fi; \
+	  apt-get update && apt-get install -y --no-install-recommends $$missing; \
+	fi
+
+program: setup
+	cmake -S . -B $(PROGRAM_BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(PROGRAM_BUILD) -j $(JOBS)
+
+slices: $(SLICES)
+
+$(BUILD)/slices/%.gds: cells/%.sym spec.toml program
+	@mkdir -p $(@D)
+	$(ASLEW) slice $< -o $@
+
+schematics: $(NETLISTS)
+
+$(BUILD)/schematics/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh
+	bash schematics/netlist.sh $* $(@D)
+
+test: unit signoff
+
+unit: program
+	ctest --test-dir $(PROGRAM_BUILD) --output-on-failure -j $(JOBS)
+
+# the verdict is the last line; build/signoff.txt keeps the whole run for CI
+signoff: all
+	@set -o pipefail; signoff run signoff/aslew.toml 2>&1 | tee $(BUILD)/signoff.txt
+
+clean:
+	rm -rf $(BUILD)
