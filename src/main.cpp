@@ -23,7 +23,7 @@ spec::Spec load_spec(const std::string& path) {
     spec::Spec s = spec::load(path);
     const double width = lef::macro_width(s.kit.pad_lef, s.kit.pad_cell);
     if (std::fabs(width - s.slice.pad_pitch) > 1e-9) {
-        throw Error(s.path, 0, "template.pad_pitch is " + std::to_string(s.slice.pad_pitch) + " um but " +
+        throw Error(s.path, spec::line(s, "template.pad_pitch"), "template.pad_pitch is " + std::to_string(s.slice.pad_pitch) + " um but " +
                                    s.kit.pad_cell + " in " + s.kit.pad_lef + " is " + std::to_string(width) +
                                    " um wide");
     }
@@ -73,14 +73,8 @@ int run_slice(const std::string& spec_path, const std::string& input, const std:
     for (const std::string& d : defines) {
         const size_t equals = d.find('=');
         if (equals == std::string::npos || equals == 0) throw Error("", 0, "bad -D " + d + " (NAME=VALUE)");
-        try {
-            size_t used = 0;
-            const std::string value = d.substr(equals + 1);
-            overrides[d.substr(0, equals)] = std::stod(value, &used);
-            if (used != value.size()) throw std::invalid_argument(d);
-        } catch (const std::exception&) {
-            throw Error("", 0, "bad number in -D " + d);
-        }
+        const std::string value = d.substr(equals + 1);
+        overrides[d.substr(0, equals)] = sym::evaluate(value, {}, "-D " + d, 0);
     }
     const sym::Source source = sym::parse(input, overrides, {{"beta", s.driver.beta}});
     const sym::Slice compiled = sym::compile(source, slice, rules);

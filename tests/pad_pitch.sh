@@ -21,10 +21,9 @@ spec_with_lef() {
   echo "$work/$1/spec.toml"
 }
 
-# runs check from inside the case folder, so that any file it wrote would show there
+# runs check from inside a case folder, so that any file it wrote would show there
 run_check() {
-  local spec=$1 folder
-  folder=$(dirname "$spec")
+  local spec=$1 folder=${2:-$(dirname "$1")}
   before=$(ls -A "$folder")
   message=$(cd "$folder" && "$aslew" --spec "$spec" check 2>&1)
   status=$?
@@ -33,8 +32,7 @@ run_check() {
 
 # committed spec
 mkdir -p "$work/committed"
-cp "$root/spec.toml" "$work/committed/spec.toml"
-run_check "$work/committed/spec.toml"
+run_check "$root/spec.toml" "$work/committed"
 if ((status != 0)); then
   report committed "refused: $message"
 elif [[ $before != "$after" ]]; then

@@ -126,6 +126,7 @@ public:
     }
 
     const std::string& path() const { return path_; }
+    const std::map<std::string, int>& lines() const { return lines_; }
 
 private:
     const toml::node& get(const std::string& table_name, const std::string& key) {
@@ -136,12 +137,13 @@ private:
                         "missing key " + key + " in [" + table_name + "]");
         }
         read_.insert(table_name + "." + key);
+        lines_[table_name + "." + key] = line_of(*node);
         return *node;
     }
 
     static std::string format(double value) {
         char buffer[64];
-        std::snprintf(buffer, sizeof buffer, "%g", value);
+        std::snprintf(buffer, sizeof buffer, "%.12g", value);
         return buffer;
     }
 
@@ -149,12 +151,18 @@ private:
     const toml::table& root_;
     std::map<std::string, const toml::table*> tables_;
     std::set<std::string> read_;
+    std::map<std::string, int> lines_;
 };
 
 void check_close(const std::string& path, int line, const std::string& what, double a, double b) {
     if (std::fabs(a - b) > 1e-9 * std::max(1.0, std::fabs(b))) throw Error(path, line, what);
 }
 
+}
+
+int line(const Spec& spec, const std::string& key) {
+    const auto it = spec.lines.find(key);
+    return it == spec.lines.end() ? 0 : it->second;
 }
 
 Spec load(const std::string& path) {
@@ -210,6 +218,7 @@ Spec load(const std::string& path) {
     spec.driver.beta = r.number("driver", "beta");
 
     r.refuse_unknown();
+    spec.lines = r.lines();
 
     // relations between the numbers
     check_close(path, r.line("template", "slice_pitch"), "pad_pitch must equal slices_per_pad times slice_pitch",

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -46,6 +47,7 @@ struct Driver {
 
 struct Spec {
     std::string path;
+    std::map<std::string, int> lines;  // table.key to its line in the file
     Kit kit;
     Template slice;
     Driver driver;
@@ -65,6 +67,9 @@ const std::vector<Range>& ranges();
 const std::vector<std::string>& supported_kits();
 
 Spec load(const std::string& path);
+
+// the line of table.key, or 0
+int line(const Spec& spec, const std::string& key);
 
 // expands $PDK_ROOT and other $NAME variables from the environment
 std::string expand(const std::string& text, const std::string& file, int line);

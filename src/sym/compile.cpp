@@ -16,7 +16,7 @@ Template make_template(const spec::Spec& spec, const geom::Rules& rules) {
         try {
             return static_cast<int>(geom::to_nm(value, rules.grid(), "template." + key));
         } catch (const Error& e) {
-            throw Error(spec.path, 0, e.what());
+            throw Error(spec.path, spec::line(spec, "template." + key), e.what());
         }
     };
     const spec::Template& s = spec.slice;
@@ -36,7 +36,6 @@ Template make_template(const spec::Spec& spec, const geom::Rules& rules) {
     t.horizontal_pitch = nm(s.horizontal_track_pitch, "horizontal_track_pitch");
     t.horizontal_offset = nm(s.horizontal_track_offset, "horizontal_track_offset");
     t.site = s.site;
-    nm(s.guard_ring_space, "guard_ring_space");
     nm(s.vssd_strap_centre, "vssd_strap_centre");
     nm(s.vddd_strap_centre, "vddd_strap_centre");
     nm(s.driver_strap_width, "driver_strap_width");
@@ -45,14 +44,24 @@ Template make_template(const spec::Spec& spec, const geom::Rules& rules) {
     // rule names in spec.toml must be the kit's, and a spacing no less than its rule
     try {
         rules.nm(s.driver_well_keepout_rule);
-        if (geom::to_nm(s.guard_ring_space, rules.grid(), "guard_ring_space") < rules.nm(s.guard_ring_space_rule)) {
-            throw Error("", 0, "template.guard_ring_space is below the kit's " + s.guard_ring_space_rule);
-        }
     } catch (const Error& e) {
-        throw Error(spec.path, 0, e.what());
+        throw Error(spec.path, spec::line(spec, "template.driver_well_keepout_rule"), e.what());
     }
-    if (t.tap_half * 2 < rules.nm("Act_a") || t.rail_width < rules.nm("M1_a")) {
-        throw Error(spec.path, 0, "tap strip or rail narrower than the kit allows");
+    int ring_rule = 0;
+    try {
+        ring_rule = static_cast<int>(rules.nm(s.guard_ring_space_rule));
+    } catch (const Error& e) {
+        throw Error(spec.path, spec::line(spec, "template.guard_ring_space_rule"), e.what());
+    }
+    if (nm(s.guard_ring_space, "guard_ring_space") < ring_rule) {
+        throw Error(spec.path, spec::line(spec, "template.guard_ring_space"),
+                    "template.guard_ring_space is below the kit's " + s.guard_ring_space_rule);
+    }
+    if (t.tap_half * 2 < rules.nm("Act_a")) {
+        throw Error(spec.path, spec::line(spec, "template.tap_half_height"), "tap strip narrower than the kit's Act_a");
+    }
+    if (t.rail_width < rules.nm("M1_a")) {
+        throw Error(spec.path, spec::line(spec, "template.rail_width"), "rail narrower than the kit's M1_a");
     }
     return t;
 }
@@ -136,12 +145,18 @@ private:
         psd_to_nfet_ = r("pSD_j");
         psd_over_pfet_ = r("pSD_i");
         end_extension_ = contact_ / 2 + active_enclosure_;
+        // Metal1 over a contact is drawn as wide as the contact
+        if (metal1_width_ > contact_) throw Error(rules_.path(), 0, "M1_a is wider than Cnt_a, which the compiler does not handle");
     }
 
     [[noreturn]] void fail(int line, const std::string& why) const { throw Error(source_.path, line, why); }
 
+    // lengths stay far inside int, so that no product of them overflows
+    static constexpr double longest = 1e8;
+
     int length(const std::string& expression, int line, const std::string& what) const {
         const double value = evaluate(expression, source_.parameters, source_.path, line);
+        if (!(std::fabs(value) <= longest)) fail(line, what + " is out of range");
         const long nm = std::lround(value);
         if (std::fabs(value - static_cast<double>(nm)) > 1e-6 || nm % grid_ != 0) {
             fail(line, what + " " + std::to_string(value) + " nm is off the " + std::to_string(grid_) + " nm grid");
@@ -266,9 +281,10 @@ private:
         }
         const int span = x_.back() + 2 * end_extension_;
         const int shift = length_or_zero(source_.shift, source_.lines.count("shift") ? source_.lines.at("shift") : 0);
+        if (shift < 0) fail(source_.lines.at("shift"), "shift must not be negative; it counts from the taps");
         const int left = devices_left_ + shift;
         for (int& x : x_) x += left + end_extension_;
-        if (shift < 0 || left + span > out_.width - active_space_ / 2) {
+        if (left + span > out_.width - active_space_ / 2) {
             fail(source_.rows.front().line, "the devices (" + std::to_string(span) + " nm with shift " +
                                                 std::to_string(shift) + ") do not fit in " +
                                                 std::to_string(source_.pitches) + " pitches beside the taps");
@@ -279,6 +295,7 @@ private:
 
     int length_or_zero(const std::string& expression, int line) const {
         const double value = evaluate(expression, source_.parameters, source_.path, line);
+        if (!(std::fabs(value) <= longest)) fail(line, "shift is out of range");
         const long nm = std::lround(value);
         if (std::fabs(value - static_cast<double>(nm)) > 1e-6 || nm % grid_ != 0) {
             fail(line, "shift " + std::to_string(value) + " nm is off the grid");
@@ -437,8 +454,10 @@ private:
         const int y = track(b.track, b.line);
         const Rect bar = geom::rect(x_[from] - gate_length_at_[from] / 2, y - gate_length_ / 2,
                                     x_[to] + gate_length_at_[to] / 2, y + gate_length_ / 2);
-        for (const Device& d : devices_) {
-            if (distance(bar, d.active) < poly_to_active_) fail(b.line, "poly bar of " + b.net + " lies closer than Gat_d to Activ");
+        std::vector<Rect> actives = taps_;
+        for (const Device& d : devices_) actives.push_back(d.active);
+        for (const Rect& a : actives) {
+            if (distance(bar, a) < poly_to_active_) fail(b.line, "poly bar of " + b.net + " lies closer than Gat_d to Activ");
         }
         for (int c = from + 2; c < to; c += 2) {
             if (gate_net_[c] != b.net) fail(b.line, "poly bar of " + b.net + " crosses gate column " + std::to_string(c));

@@ -2,7 +2,9 @@
 
 #include "util/error.hpp"
 
+#include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -58,9 +60,12 @@ private:
             return value;
         }
         if (at_ < text_.size() && (std::isdigit(static_cast<unsigned char>(text_[at_])) || text_[at_] == '.')) {
-            size_t used = 0;
-            const double value = std::stod(text_.substr(at_), &used);
-            at_ += used;
+            const size_t start = at_;
+            while (at_ < text_.size() && (std::isdigit(static_cast<unsigned char>(text_[at_])) || text_[at_] == '.')) ++at_;
+            const std::string digits = text_.substr(start, at_ - start);
+            if (digits == "." || std::count(digits.begin(), digits.end(), '.') > 1) fail("bad number '" + digits + "'");
+            const double value = std::strtod(digits.c_str(), nullptr);
+            if (!std::isfinite(value)) fail("number out of range");
             return value;
         }
         const size_t start = at_;
@@ -191,21 +196,21 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
             source.cell = words[1];
         } else if (keyword == "pitches") {
             arity(1, 1);
+            if (source.pitches != 0) throw Error(path, line, "pitches given twice");
             source.pitches = integer(words[1], path, line, "pitch count");
             if (source.pitches < 1 || source.pitches > 64) throw Error(path, line, "pitches must be 1 to 64");
         } else if (keyword == "shift") {
             arity(1, 1);
+            if (source.lines.at("shift") != line) throw Error(path, line, "shift given twice");
             source.shift = words[1];
             evaluate(source.shift, source.parameters, path, line);
         } else if (keyword == "param") {
-            if (words.size() < 3) throw Error(path, line, "param takes a name and a value");
+            if (words.size() != 3) throw Error(path, line, "param takes a name and one expression without spaces");
             const std::string& name = words[1];
             if (!is_name(name)) throw Error(path, line, "bad parameter name '" + name + "'");
-            if (declared_parameters.count(name) || predefined.count(name)) {
-                throw Error(path, line, "parameter " + name + " declared twice");
-            }
-            std::string expression;
-            for (size_t i = 2; i < words.size(); ++i) expression += words[i];
+            if (predefined.count(name)) throw Error(path, line, "parameter " + name + " comes from spec.toml");
+            if (declared_parameters.count(name)) throw Error(path, line, "parameter " + name + " declared twice");
+            const std::string& expression = words[2];
             declared_parameters.insert(name);
             const auto o = overrides.find(name);
             source.parameters[name] =
@@ -215,7 +220,7 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
             for (size_t i = 1; i < words.size(); ++i) {
                 declare(words[i]);
                 port_names.insert(words[i]);
-                source.ports.push_back({words[i], keyword == "input" ? "INPUT" : "OUTPUT"});
+                source.ports.push_back({words[i], keyword == "input" ? "INPUT" : "OUTPUT", line});
             }
         } else if (keyword == "net") {
             arity(1, 64);
@@ -343,8 +348,7 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
     for (const Port& port : source.ports) {
         bool pinned = false;
         for (const Pin& pin : source.pins) pinned = pinned || pin.net == port.name;
-        if (!pinned) throw Error(path, source.lines.count("input") ? source.lines.at("input") : 0,
-                                 "port " + port.name + " has no pin");
+        if (!pinned) throw Error(path, port.line, "port " + port.name + " has no pin");
     }
     return source;
 }

@@ -67,6 +67,7 @@ struct Pin {
 struct Port {
     std::string name;
     std::string direction;  // INPUT, OUTPUT
+    int line = 0;
 };
 
 struct Source {

@@ -1,0 +1,16 @@
+# a minimal valid slice, the base of sym/row_too_wide.sym
+cell inv
+pitches 1
+
+input A
+output Y
+
+nmos 500 VSS A Y
+pmos 980 VDD A Y
+
+gate A 1 t4
+
+m1 Y c2 n c2 p
+
+pin A v1 t4
+pin Y v3 t3 t5
