@@ -41,36 +41,36 @@ else
   report committed ok
 fi
 
+# a refused case: the named check on the message must hold, and nothing may be written
+expect_refusal() {
+  local name=$1 spec=$2 why=$3
+  shift 3
+  run_check "$spec"
+  if ((status == 0)); then
+    report "$name" "accepted"
+  elif ((status >= 128)); then
+    report "$name" "crashed with status $status: $message"
+  elif ! "$@"; then
+    report "$name" "message does not $why: $message"
+  elif [[ $before != "$after" ]]; then
+    report "$name" "check wrote files"
+  else
+    report "$name" ok
+  fi
+}
+
 # pad 75 um wide against a pad_pitch of 80 um
+names_spec_and_width() {
+  [[ $message == *"$spec"* ]] && grep -Eq '(^|[^0-9.])75(\.0+)?([^0-9.]|$)' <<<"$message"
+}
 spec=$(spec_with_lef wide "$cases/pad_wide.lef")
-run_check "$spec"
-if ((status == 0)); then
-  report wide "accepted"
-elif ((status >= 128)); then
-  report wide "crashed with status $status: $message"
-elif [[ $message != *"$spec"* ]]; then
-  report wide "message does not name $spec: $message"
-elif ! grep -Eq '(^|[^0-9.])75(\.0+)?([^0-9.]|$)' <<<"$message"; then
-  report wide "message does not give the width 75: $message"
-elif [[ $before != "$after" ]]; then
-  report wide "check wrote files"
-else
-  report wide ok
-fi
+expect_refusal wide "$spec" "name $spec and the width 75" names_spec_and_width
 
 # no macro of the pad cell's name
+names_lef_and_macro() {
+  [[ $message == *"$cases/pad_absent.lef"* && $message == *sg13g2_IOPadOut30mA* ]]
+}
 spec=$(spec_with_lef absent "$cases/pad_absent.lef")
-run_check "$spec"
-if ((status == 0)); then
-  report absent "accepted"
-elif ((status >= 128)); then
-  report absent "crashed with status $status: $message"
-elif [[ $message != *"$cases/pad_absent.lef"* || $message != *sg13g2_IOPadOut30mA* ]]; then
-  report absent "message does not name the LEF and the macro: $message"
-elif [[ $before != "$after" ]]; then
-  report absent "check wrote files"
-else
-  report absent ok
-fi
+expect_refusal absent "$spec" "name the LEF and the macro" names_lef_and_macro
 
 exit $((failures > 0))
