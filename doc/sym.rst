@@ -454,7 +454,7 @@ Compiling
    * - The devices fit beside the tongues, Act_b/2 from the right side, with
        a shift on the grid and not negative.
      - ``the devices (SPAN nm with shift S) do not fit in N pitches beside
-       the taps``, ``shift S nm is off the grid``, ``shift is out of range``,
+       the taps``, ``shift S nm is off the G nm grid``, ``shift is out of range``,
        ``shift must not be negative; it counts from the taps``
    * - Each contacted diffusion holds a contact.
      - ``diffusion at column K is too narrow for a contact``

@@ -120,7 +120,7 @@ public:
         for (auto&& [name, t] : tables_) {
             for (auto&& [key, node] : *t) {
                 const std::string full = name + "." + std::string(key.str());
-                if (!read_.count(full)) throw Error(path_, line_of(node), "unknown key " + full);
+                if (!lines_.count(full)) throw Error(path_, line_of(node), "unknown key " + full);
             }
         }
     }
@@ -136,7 +136,6 @@ private:
             throw Error(path_, static_cast<int>(t.source().begin.line),
                         "missing key " + key + " in [" + table_name + "]");
         }
-        read_.insert(table_name + "." + key);
         lines_[table_name + "." + key] = line_of(*node);
         return *node;
     }
@@ -150,7 +149,6 @@ private:
     std::string path_;
     const toml::table& root_;
     std::map<std::string, const toml::table*> tables_;
-    std::set<std::string> read_;
     std::map<std::string, int> lines_;
 };
 

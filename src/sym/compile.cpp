@@ -154,15 +154,27 @@ private:
     // lengths stay far inside int, so that no product of them overflows
     static constexpr double longest = 1e8;
 
-    int length(const std::string& expression, int line, const std::string& what) const {
+    int on_grid(const std::string& expression, int line, const std::string& what) const {
         const double value = evaluate(expression, source_.parameters, source_.path, line);
         if (!(std::fabs(value) <= longest)) fail(line, what + " is out of range");
         const long nm = std::lround(value);
         if (std::fabs(value - static_cast<double>(nm)) > 1e-6 || nm % grid_ != 0) {
             fail(line, what + " " + std::to_string(value) + " nm is off the " + std::to_string(grid_) + " nm grid");
         }
-        if (nm <= 0) fail(line, what + " must be positive");
         return static_cast<int>(nm);
+    }
+
+    int length(const std::string& expression, int line, const std::string& what) const {
+        const int nm = on_grid(expression, line, what);
+        if (nm <= 0) fail(line, what + " must be positive");
+        return nm;
+    }
+
+    // every Activ drawn so far: tap strips, tongues and devices
+    std::vector<Rect> actives() const {
+        std::vector<Rect> all = taps_;
+        for (const Device& d : devices_) all.push_back(d.active);
+        return all;
     }
 
     void draw(const std::string& layer, const Rect& r) { geom::add(out_.layers[layer], r); }
@@ -280,7 +292,7 @@ private:
             x_[c] = x_[c - 1] + gate_length_at_[gate] / 2 + contact_to_gate_ + contact_ / 2;
         }
         const int span = x_.back() + 2 * end_extension_;
-        const int shift = length_or_zero(source_.shift, source_.lines.count("shift") ? source_.lines.at("shift") : 0);
+        const int shift = on_grid(source_.shift, source_.lines.count("shift") ? source_.lines.at("shift") : 0, "shift");
         if (shift < 0) fail(source_.lines.at("shift"), "shift must not be negative; it counts from the taps");
         const int left = devices_left_ + shift;
         for (int& x : x_) x += left + end_extension_;
@@ -291,16 +303,6 @@ private:
         }
         nmos_bottom_ = std::max(slice_.tap_half + poly_to_active_ + endcap_, slice_.psd_tap_half + psd_to_nfet_);
         pmos_top_ = std::min(out_.height - slice_.tap_half - poly_to_active_ - endcap_, slice_.psd_top - psd_over_pfet_);
-    }
-
-    int length_or_zero(const std::string& expression, int line) const {
-        const double value = evaluate(expression, source_.parameters, source_.path, line);
-        if (!(std::fabs(value) <= longest)) fail(line, "shift is out of range");
-        const long nm = std::lround(value);
-        if (std::fabs(value - static_cast<double>(nm)) > 1e-6 || nm % grid_ != 0) {
-            fail(line, "shift " + std::to_string(value) + " nm is off the grid");
-        }
-        return static_cast<int>(nm);
     }
 
     void draw_devices() {
@@ -432,9 +434,7 @@ private:
             }
         }
         const Rect cut = geom::rect(x - contact_ / 2, y - contact_ / 2, x + contact_ / 2, y + contact_ / 2);
-        std::vector<Rect> actives = taps_;
-        for (const Device& d : devices_) actives.push_back(d.active);
-        for (const Rect& a : actives) {
+        for (const Rect& a : actives()) {
             if (distance(cut, a) < poly_contact_to_active_) {
                 fail(c.line, "gate contact of " + c.net + " lies closer than Cnt_e to Activ");
             }
@@ -454,9 +454,7 @@ private:
         const int y = track(b.track, b.line);
         const Rect bar = geom::rect(x_[from] - gate_length_at_[from] / 2, y - gate_length_ / 2,
                                     x_[to] + gate_length_at_[to] / 2, y + gate_length_ / 2);
-        std::vector<Rect> actives = taps_;
-        for (const Device& d : devices_) actives.push_back(d.active);
-        for (const Rect& a : actives) {
+        for (const Rect& a : actives()) {
             if (distance(bar, a) < poly_to_active_) fail(b.line, "poly bar of " + b.net + " lies closer than Gat_d to Activ");
         }
         for (int c = from + 2; c < to; c += 2) {
