@@ -1,7 +1,7 @@
 BUILD := build
 PROGRAM_BUILD := $(BUILD)/program
 ASLEW := $(PROGRAM_BUILD)/aslew
-CELLS := asdly asswd
+CELLS := asdly asswd astap asdcap2 asdcap3
 JOBS ?= $(shell nproc)
 
 # Debian packages that the build and the tests use; the EDA tools and the kit are on the machine
@@ -37,6 +37,11 @@ slices: $(SLICES)
 $(BUILD)/slices/%.gds: cells/%.sym spec.toml program
 	@mkdir -p $(@D)
 	$(ASLEW) slice $< -o $@
+
+# asdcap comes in widths of whole tracks from one source
+$(BUILD)/slices/asdcap%.gds: cells/asdcap.sym spec.toml program
+	@mkdir -p $(@D)
+	$(ASLEW) slice $< -D tracks=$* -o $@
 
 schematics: $(NETLISTS)
 

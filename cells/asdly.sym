@@ -1,6 +1,5 @@
 cell asdly
-pitches 2
-shift 405          # puts T on track v2
+pitches 6
 
 param wd 300       # delay and isolation nmos width, nm
 param lc 1000      # load gate length, sets the stage delay
@@ -22,6 +21,6 @@ m1 Y c6 n c6 p
 m1 Y c6 t5 c3 t5
 m1 T c0 n c0 p
 
-pin A v6 t3 t4
-pin Y v7 t2 t7
-pin T v2 t2 t7
+pin A v4 t3 t4
+pin Y v5 t2 t7
+pin T v0 t2 t7

@@ -1,6 +1,5 @@
 cell asswd
-pitches 2
-shift 740          # puts gate 5 beside track v5, so the A pin clears AN
+pitches 5
 
 param wi 300       # inverter nmos width, nm
 param wn 500       # nor nmos width
@@ -10,19 +9,18 @@ input A B
 output S
 net AN SM
 
-# columns: 0 rail or S, 1 B, 2 S or SM, 3 AN, 4 rail, 5 A, 6 AN
-nmos wn   VSS B S AN VSS A(w=wi) AN
-pmos wp   S B (SM) AN VDD A(w=wi*beta) AN
+# columns: 0 AN, 1 A, 2 rail, 3 AN, 4 S or SM, 5 B, 6 rail or S
+nmos wn   AN A(w=wi) VSS AN S B VSS
+pmos wp   AN A(w=wi*beta) VDD AN (SM) B S
 
-gate A 5 t3 v5
-gate B 1 t4 right
+gate A 1 t3 right
 gate AN 3 t5 right
+gate B 5 t4 v4     # beyond column 6, whose S wire leaves no room for a pin
 
-m1 AN c6 n c6 p
-m1 AN c6 t5 c3+ t5
-m1 S c2 n c2 t3 c0 t3 c0 p
-m1 B c1+ t4 v4 t4
+m1 AN c0 n c0 p
+m1 AN c0 t5 c3+ t5
+m1 S c4 n c4 t3 c6 t3 c6 p
 
-pin A v5 t3 t4
-pin B t4 v4
-pin S t3 v3
+pin A v1 t3 t4
+pin B v4 t3 t5
+pin S v3 t3 t4

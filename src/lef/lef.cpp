@@ -50,7 +50,7 @@ std::string site(const std::string& name, int width, int height, int database_un
 std::string macro(const sym::Slice& slice, const std::string& site_name, int database_units) {
     std::ostringstream out;
     header(out);
-    out << "MACRO " << slice.name << "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN " << slice.name << " 0 0 ;\n"
+    out << "MACRO " << slice.name << "\n  CLASS " << slice.lef_class << " ;\n  ORIGIN 0 0 ;\n  FOREIGN " << slice.name << " 0 0 ;\n"
         << "  SIZE " << um(slice.width, database_units) << " BY " << um(slice.height, database_units) << " ;\n"
         << "  SYMMETRY X Y ;\n  SITE " << site_name << " ;\n";
     for (const sym::PortView& port : slice.ports) {

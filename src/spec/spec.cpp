@@ -24,6 +24,8 @@ const std::vector<Range>& ranges() {
         {"template.psd_top", 1.0, 20.0, false},
         {"template.psd_tap_half_height", 0.05, 1.0, false},
         {"template.tap_half_height", 0.05, 1.0, false},
+        {"template.tap_distance", 1.0, 200.0, false},
+        {"template.tap_row_end", 0.0, 100.0, false},
         {"template.vertical_track_pitch", 0.2, 5.0, false},
         {"template.vertical_track_offset", 0.0, 5.0, false},
         {"template.horizontal_track_pitch", 0.2, 5.0, false},
@@ -200,6 +202,9 @@ Spec load(const std::string& path) {
     t.psd_tap_half_height = r.number("template", "psd_tap_half_height");
     t.tap_half_height = r.number("template", "tap_half_height");
     t.site = r.text("template", "site");
+    t.tap_distance = r.number("template", "tap_distance");
+    t.tap_row_end = r.number("template", "tap_row_end");
+    t.tap_rule = r.text("template", "tap_rule");
     t.vertical_track_pitch = r.number("template", "vertical_track_pitch");
     t.vertical_track_offset = r.number("template", "vertical_track_offset");
     t.horizontal_track_pitch = r.number("template", "horizontal_track_pitch");

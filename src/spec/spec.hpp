@@ -29,6 +29,9 @@ struct Template {
     double psd_tap_half_height = 0;
     double tap_half_height = 0;
     std::string site;
+    double tap_distance = 0;
+    double tap_row_end = 0;
+    std::string tap_rule;
     double vertical_track_pitch = 0;
     double vertical_track_offset = 0;
     double horizontal_track_pitch = 0;

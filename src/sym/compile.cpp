@@ -3,6 +3,7 @@
 #include "util/error.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <set>
 
@@ -35,6 +36,8 @@ Template make_template(const spec::Spec& spec, const geom::Rules& rules) {
     t.vertical_offset = nm(s.vertical_track_offset, "vertical_track_offset");
     t.horizontal_pitch = nm(s.horizontal_track_pitch, "horizontal_track_pitch");
     t.horizontal_offset = nm(s.horizontal_track_offset, "horizontal_track_offset");
+    t.tap_distance = nm(s.tap_distance, "tap_distance");
+    t.tap_row_end = nm(s.tap_row_end, "tap_row_end");
     t.site = s.site;
     nm(s.vssd_strap_centre, "vssd_strap_centre");
     nm(s.vddd_strap_centre, "vddd_strap_centre");
@@ -57,6 +60,22 @@ Template make_template(const spec::Spec& spec, const geom::Rules& rules) {
         throw Error(spec.path, spec::line(spec, "template.guard_ring_space"),
                     "template.guard_ring_space is below the kit's " + s.guard_ring_space_rule);
     }
+    // the farthest P+ Activ lies half the tap distance along the row, or the row end's distance, and
+    // at most a slice height across it from a tie
+    double tap_rule = 0;
+    try {
+        tap_rule = static_cast<double>(rules.nm(s.tap_rule));
+    } catch (const Error& e) {
+        throw Error(spec.path, spec::line(spec, "template.tap_rule"), e.what());
+    }
+    if (std::hypot(t.tap_distance / 2.0, t.height) > tap_rule) {
+        throw Error(spec.path, spec::line(spec, "template.tap_distance"),
+                    "template.tap_distance leaves P+ Activ farther than the kit's " + s.tap_rule + " from a tie");
+    }
+    if (std::hypot(static_cast<double>(t.tap_row_end), t.height) > tap_rule) {
+        throw Error(spec.path, spec::line(spec, "template.tap_row_end"),
+                    "template.tap_row_end leaves P+ Activ farther than the kit's " + s.tap_rule + " from a tie");
+    }
     if (t.tap_half * 2 < rules.nm("Act_a")) {
         throw Error(spec.path, spec::line(spec, "template.tap_half_height"), "tap strip narrower than the kit's Act_a");
     }
@@ -77,9 +96,10 @@ struct Device {
     Rect active;
 };
 
-struct DiffusionContacts {
-    int first = 0;  // bottom of the lowest contact
-    int last = 0;   // top of the highest contact
+struct GatePart {
+    int column = 0;
+    std::string net;
+    Rect stripe;
 };
 
 class Compiler {
@@ -93,8 +113,11 @@ public:
         out_.height = slice_.height;
         read_rules();
         template_shapes();
-        place_rows();
-        draw_devices();
+        for (const Tap& t : source_.taps) draw_tap(t);
+        if (!source_.rows.empty()) {
+            place_rows();
+            draw_devices();
+        }
         for (const GateContact& c : source_.contacts) draw_gate_contact(c);
         for (const PolyBar& b : source_.bars) draw_bar(b);
         for (const Wire& w : source_.wires) draw_wire(w);
@@ -141,7 +164,6 @@ private:
         psd_space_ = r("pSD_b");
         psd_contact_overlap_ = r("Cnt_g2");
         psd_to_ntap_ = r("pSD_d1");
-        psd_over_pmos_ = r("pSD_c");
         psd_to_nfet_ = r("pSD_j");
         psd_over_pfet_ = r("pSD_i");
         end_extension_ = contact_ / 2 + active_enclosure_;
@@ -170,9 +192,10 @@ private:
         return nm;
     }
 
-    // every Activ drawn so far: tap strips, tongues and devices
+    // every Activ drawn so far, and the tap strips that a neighbouring row may hold
     std::vector<Rect> actives() const {
-        std::vector<Rect> all = taps_;
+        std::vector<Rect> all = rail_strips_;
+        all.insert(all.end(), taps_.begin(), taps_.end());
         for (const Device& d : devices_) all.push_back(d.active);
         return all;
     }
@@ -209,47 +232,69 @@ private:
         out_.labels.push_back({"VSS", w / 2 / grid_ * grid_, 0});
         out_.labels.push_back({"VDD", w / 2 / grid_ * grid_, h});
 
-        // tap strips under both rails, continuous along the row
+        // a neighbouring row's kit cells may hold tap strips along the shared rail lines
         const int tap = slice_.tap_half;
-        draw("Activ.drawing", geom::rect(0, -tap, w, tap));
-        draw("Activ.drawing", geom::rect(0, h - tap, w, h + tap));
-        taps_ = {geom::rect(0, -tap, w, tap), geom::rect(0, h - tap, w, h + tap)};
+        rail_strips_ = {geom::rect(0, -tap, w, tap), geom::rect(0, h - tap, w, h + tap)};
 
-        // The kit's cells contact their taps on the rail line at their own 0.48 um lattice, which a 2.5 um
-        // slice cannot share; a contact there would merge with theirs into a short bar in the next row. So
-        // each tap is contacted once, in a tongue at the slice's left side, Cnt_b clear of the rail line.
-        // far enough from the side that a mirrored neighbour's tongue implant keeps pSD_b
-        const int x0 = std::max(active_space_ / 2, psd_space_ / 2 + psd_tap_enclosure_);
-        const int x1 = x0 + contact_ + 2 * active_enclosure_;
-        const int cx = (x0 + x1) / 2;
-        const int low = contact_ / 2 + contact_space_;
-        const int high = low + contact_;
-        const int reach = high + active_enclosure_;
-        const int implant = std::max(reach + psd_tap_enclosure_, high + psd_contact_overlap_);
-        draw("Activ.drawing", geom::rect(x0, 0, x1, reach));
-        draw("Activ.drawing", geom::rect(x0, h - reach, x1, h));
-        taps_.push_back(geom::rect(x0, 0, x1, reach));
-        taps_.push_back(geom::rect(x0, h - reach, x1, h));
-        draw("Cont.drawing", "VSS", geom::rect(cx - contact_ / 2, low, cx + contact_ / 2, high));
-        draw("Cont.drawing", "VDD", geom::rect(cx - contact_ / 2, h - high, cx + contact_ / 2, h - low));
-        draw("Metal1.drawing", "VSS", geom::rect(cx - contact_ / 2, 0, cx + contact_ / 2, high + metal1_endcap_));
-        draw("Metal1.drawing", "VDD", geom::rect(cx - contact_ / 2, h - high - metal1_endcap_, cx + contact_ / 2, h));
-        draw("pSD.drawing", geom::rect(x0 - psd_tap_enclosure_, 0, x1 + psd_tap_enclosure_, implant));
-        ntap_notch_ = geom::rect(-psd_overhang_, h - reach - psd_to_ntap_, x1 + psd_to_ntap_, h);
-        devices_left_ = x1 + std::max(active_space_, psd_to_ntap_ + psd_over_pmos_);
         draw("pSD.drawing", geom::rect(-psd_overhang_, -slice_.psd_tap_half, w + psd_overhang_, slice_.psd_tap_half));
-        {
-            using namespace boost::polygon::operators;
-            Region pmos_implant;
-            geom::add(pmos_implant, geom::rect(-psd_overhang_, slice_.psd_bottom, w + psd_overhang_, slice_.psd_top));
-            Region notch;
-            geom::add(notch, ntap_notch_);
-            pmos_implant -= notch;
-            out_.layers["pSD.drawing"] += pmos_implant;
+        // the tap cell holds no PMOS, and its ntap lies where the PMOS implant would
+        if (source_.taps.empty()) {
+            draw("pSD.drawing", geom::rect(-psd_overhang_, slice_.psd_bottom, w + psd_overhang_, slice_.psd_top));
         }
         draw("NWell.drawing",
              geom::rect(-slice_.nwell_overhang, slice_.nwell_bottom, w + slice_.nwell_overhang, slice_.nwell_top));
         draw("prBoundary.boundary", geom::rect(0, 0, w, h));
+    }
+
+    // An island of tap Activ beside the rail of its net, with no Activ on the rail line itself. A strip on
+    // the line would end beside the strips of the next row's cells at any offset, and break Act_b there.
+    void draw_tap(const Tap& t) {
+        const int w = out_.width, h = out_.height;
+        const bool substrate = t.net == "VSS";
+        const int rail = substrate ? 0 : h;
+        const int y = track(t.track, t.line);
+        if (substrate ? y >= h / 2 : y <= h / 2) fail(t.line, "tap of " + t.net + " lies away from its rail");
+        // a kit cell of the next row may hold a contact centred on the rail line, and a tap strip along it
+        if (std::abs(y - rail) < contact_ + contact_space_) {
+            fail(t.line, "tap contact of " + t.net + " lies on the rail line, closer than Cnt_b to a contact centred on it");
+        }
+        if (std::abs(y - rail) < slice_.tap_half + active_space_ + active_enclosure_ + contact_ / 2) {
+            fail(t.line, "tap of " + t.net + " lies closer than Act_b to a tap strip on the rail line");
+        }
+        // an ntap keeps pSD_d1 from a neighbour's pmos implant, and a ptap's own implant keeps pSD_b from
+        // that of an astap beside it
+        const int edge = substrate ? std::max(active_space_ / 2, psd_space_ / 2 + psd_tap_enclosure_)
+                                   : std::max(active_space_ / 2, psd_overhang_ + psd_to_ntap_);
+        const int low = edge + active_enclosure_;
+        const int span = w - 2 * low;
+        if (span < contact_) fail(t.line, "the slice is too narrow for a tap contact");
+        const int count = (span - contact_) / (contact_ + contact_space_) + 1;
+        const int used = count * contact_ + (count - 1) * contact_space_;
+        const int start = low + (span - used) / 2 / grid_ * grid_;
+        for (int k = 0; k < count; ++k) {
+            const int x = start + k * (contact_ + contact_space_);
+            draw("Cont.drawing", t.net, geom::rect(x, y - contact_ / 2, x + contact_, y + contact_ / 2));
+        }
+        // the island grows away from the rail until it holds the kit's least Activ area
+        const int width = used + 2 * active_enclosure_;
+        int height = contact_ + 2 * active_enclosure_;
+        const double least_area = rules_.value("Act_d") * 1e6;
+        if (static_cast<double>(width) * height < least_area) {
+            height = static_cast<int>(std::ceil(least_area / width / grid_)) * grid_;
+        }
+        const int near = substrate ? y - contact_ / 2 - active_enclosure_ : y + contact_ / 2 + active_enclosure_;
+        const int away = substrate ? near + height : near - height;
+        const Rect island = geom::rect(start - active_enclosure_, std::min(near, away), start + used + active_enclosure_,
+                                       std::max(near, away));
+        draw("Activ.drawing", island);
+        taps_.push_back(island);
+        const int far = substrate ? y + contact_ / 2 + metal1_endcap_ : y - contact_ / 2 - metal1_endcap_;
+        draw("Metal1.drawing", t.net, geom::rect(start, std::min(rail, far), start + used, std::max(rail, far)));
+        if (substrate) {
+            const int implant = std::max(boost::polygon::yh(island) + psd_tap_enclosure_, y + contact_ / 2 + psd_contact_overlap_);
+            draw("pSD.drawing", geom::rect(boost::polygon::xl(island) - psd_tap_enclosure_, 0,
+                                           boost::polygon::xh(island) + psd_tap_enclosure_, implant));
+        }
     }
 
     void place_rows() {
@@ -263,8 +308,8 @@ private:
             }
         }
 
-        // gate columns agree between rows
-        gate_net_.assign(columns_, "");
+        // gate columns agree between rows in length; a column whose nets differ is split between the rows
+        gate_nets_.assign(columns_, {"", ""});
         gate_length_at_.assign(columns_, 0);
         for (const Row& row : source_.rows) {
             for (size_t i = 0; i < row.gates.size(); ++i) {
@@ -277,29 +322,38 @@ private:
                 if ((l / 2) % grid_ != 0) {
                     fail(row.line, "gate length " + std::to_string(l) + " nm puts the gate edges off the grid");
                 }
-                if (!gate_net_[column].empty() && (gate_net_[column] != gate.net || gate_length_at_[column] != l)) {
-                    fail(row.line, "gate column " + std::to_string(column) + " differs between the rows");
+                if (gate_length_at_[column] != 0 && gate_length_at_[column] != l) {
+                    fail(row.line, "gate column " + std::to_string(column) + " differs in length between the rows");
                 }
-                gate_net_[column] = gate.net;
+                gate_nets_[column][row.pmos ? 1 : 0] = gate.net;
                 gate_length_at_[column] = l;
             }
         }
 
-        // columns at the contacted pitch
+        // columns at the contacted pitch; an end diffusion with no contact reaches only Act_c past its gate
+        const auto bare_end = [&](int column) {
+            if (column != 0 && column != columns_ - 1) return false;
+            for (const Row& row : source_.rows) {
+                if (row.contacted[column / 2]) return false;
+            }
+            return true;
+        };
         x_.assign(columns_, 0);
         for (int c = 1; c < columns_; ++c) {
             const int gate = c % 2 == 1 ? c : c - 1;
-            x_[c] = x_[c - 1] + gate_length_at_[gate] / 2 + contact_to_gate_ + contact_ / 2;
+            const int diffusion = c % 2 == 1 ? c - 1 : c;
+            const int beside = bare_end(diffusion) ? drain_extension_ - end_extension_ : contact_to_gate_ + contact_ / 2;
+            x_[c] = x_[c - 1] + gate_length_at_[gate] / 2 + beside;
         }
         const int span = x_.back() + 2 * end_extension_;
         const int shift = on_grid(source_.shift, source_.lines.count("shift") ? source_.lines.at("shift") : 0, "shift");
-        if (shift < 0) fail(source_.lines.at("shift"), "shift must not be negative; it counts from the taps");
-        const int left = devices_left_ + shift;
+        if (shift < 0) fail(source_.lines.at("shift"), "shift must not be negative");
+        const int left = active_space_ / 2 + shift;
         for (int& x : x_) x += left + end_extension_;
         if (left + span > out_.width - active_space_ / 2) {
             fail(source_.rows.front().line, "the devices (" + std::to_string(span) + " nm with shift " +
                                                 std::to_string(shift) + ") do not fit in " +
-                                                std::to_string(source_.pitches) + " pitches beside the taps");
+                                                std::to_string(source_.pitches) + " pitches");
         }
         nmos_bottom_ = std::max(slice_.tap_half + poly_to_active_ + endcap_, slice_.psd_tap_half + psd_to_nfet_);
         pmos_top_ = std::min(out_.height - slice_.tap_half - poly_to_active_ - endcap_, slice_.psd_top - psd_over_pfet_);
@@ -341,18 +395,40 @@ private:
             }
         }
 
-        // gates across both rows
+        // gate stripes, one across both rows or one in each row of a split column, each grown over its
+        // contacts and poly bars
         for (int column = 1; column < columns_; column += 2) {
-            int low = out_.height, high = 0;
-            for (const Device& d : devices_) {
-                if (d.column != column) continue;
-                low = std::min(low, boost::polygon::yl(d.active));
-                high = std::max(high, boost::polygon::yh(d.active));
+            const auto& nets = gate_nets_[column];
+            const bool split = !nets[0].empty() && !nets[1].empty() && nets[0] != nets[1];
+            for (int part = 0; part < (split ? 2 : 1); ++part) {
+                const std::string& net = split ? nets[part] : (nets[0].empty() ? nets[1] : nets[0]);
+                int low = out_.height, high = 0;
+                for (const Device& d : devices_) {
+                    if (d.column != column || (split && source_.rows[d.row].pmos != (part == 1))) continue;
+                    low = std::min(low, boost::polygon::yl(d.active) - endcap_);
+                    high = std::max(high, boost::polygon::yh(d.active) + endcap_);
+                }
+                const int pad = contact_ / 2 + poly_enclosure_;
+                for (const GateContact& c : source_.contacts) {
+                    if (c.column != column || c.net != net) continue;
+                    const int y = track(c.track, c.line);
+                    low = std::min(low, y - pad);
+                    high = std::max(high, y + pad);
+                }
+                for (const PolyBar& b : source_.bars) {
+                    if (std::min(b.from, b.to) > column || std::max(b.from, b.to) < column || b.net != net) continue;
+                    const int y = track(b.track, b.line);
+                    low = std::min(low, y - gate_length_ / 2);
+                    high = std::max(high, y + gate_length_ / 2);
+                }
+                const int half = gate_length_at_[column] / 2;
+                gates_.push_back({column, net, geom::rect(x_[column] - half, low, x_[column] + half, high)});
+                draw("GatPoly.drawing", net, gates_.back().stripe);
             }
-            const int half = gate_length_at_[column] / 2;
-            const Rect stripe = geom::rect(x_[column] - half, low - endcap_, x_[column] + half, high + endcap_);
-            gates_[column] = stripe;
-            draw("GatPoly.drawing", gate_net_[column], stripe);
+            if (split && distance(gates_[gates_.size() - 2].stripe, gates_.back().stripe) < poly_space_) {
+                fail(source_.rows.back().line,
+                     "the stripes of split gate column " + std::to_string(column) + " come closer than Gat_b");
+            }
         }
 
         // diffusion contacts and their Metal1
@@ -394,8 +470,10 @@ private:
         if (column < 1 || column >= columns_ || column % 2 == 0) {
             fail(line, "column " + std::to_string(column) + " is not a gate column");
         }
-        if (gate_net_[column] != net) {
-            fail(line, "gate column " + std::to_string(column) + " carries " + gate_net_[column] + ", not " + net);
+        const auto& nets = gate_nets_[column];
+        if (nets[0] != net && nets[1] != net) {
+            fail(line, "gate column " + std::to_string(column) + " carries " + (nets[0].empty() ? nets[1] : nets[0]) +
+                           ", not " + net);
         }
         return column;
     }
@@ -420,17 +498,17 @@ private:
         int x = x_[column];
         if (c.place == "left") x = pushed(column, -1);
         else if (c.place == "right") x = pushed(column, +1);
-        else if (!c.place.empty()) x = track(c.place, c.line);
+        else if (!c.place.empty()) x = x_of(c.place, c.line);
 
+        // the pad, and the poly that joins it to its stripe at the same height
         const int half = contact_ / 2 + poly_enclosure_;
         const Rect pad = geom::rect(x - half, y - half, x + half, y + half);
-        if (std::abs(x - x_[column]) > half + gate_length_at_[column] / 2) {
-            fail(c.line, "gate contact of " + c.net + " is off its gate");
-        }
-        for (const auto& [other, other_stripe] : gates_) {
-            if (other == column) continue;
-            if (distance(pad, other_stripe) < poly_space_) {
-                fail(c.line, "gate contact of " + c.net + " lies closer than Gat_b to gate column " + std::to_string(other));
+        const Rect joined = geom::rect(std::min(x - half, x_[column]), y - half, std::max(x + half, x_[column]), y + half);
+        for (const GatePart& other : gates_) {
+            if (other.column == column && other.net == c.net) continue;
+            if (distance(joined, other.stripe) < poly_space_) {
+                fail(c.line, "gate contact of " + c.net + " lies closer than Gat_b to gate column " +
+                                 std::to_string(other.column));
             }
         }
         const Rect cut = geom::rect(x - contact_ / 2, y - contact_ / 2, x + contact_ / 2, y + contact_ / 2);
@@ -439,9 +517,13 @@ private:
                 fail(c.line, "gate contact of " + c.net + " lies closer than Cnt_e to Activ");
             }
         }
+        for (const Rect& a : actives()) {
+            if (distance(joined, a) < poly_to_active_) {
+                fail(c.line, "gate contact of " + c.net + " lies closer than Gat_d to Activ");
+            }
+        }
         draw("GatPoly.drawing", c.net, pad);
-        draw("GatPoly.drawing", c.net,
-             geom::rect(std::min(x, x_[column]), y - half, std::max(x, x_[column]), y + half));
+        draw("GatPoly.drawing", c.net, joined);
         draw("Cont.drawing", c.net, cut);
         draw("Metal1.drawing", c.net,
              geom::rect(x - contact_ / 2, y - contact_ / 2 - metal1_endcap_, x + contact_ / 2,
@@ -458,7 +540,11 @@ private:
             if (distance(bar, a) < poly_to_active_) fail(b.line, "poly bar of " + b.net + " lies closer than Gat_d to Activ");
         }
         for (int c = from + 2; c < to; c += 2) {
-            if (gate_net_[c] != b.net) fail(b.line, "poly bar of " + b.net + " crosses gate column " + std::to_string(c));
+            for (const std::string& net : gate_nets_[c]) {
+                if (!net.empty() && net != b.net) {
+                    fail(b.line, "poly bar of " + b.net + " crosses gate column " + std::to_string(c));
+                }
+            }
         }
         draw("GatPoly.drawing", b.net, bar);
     }
@@ -559,6 +645,7 @@ private:
     }
 
     void ports() {
+        out_.lef_class = !source_.taps.empty() ? "CORE WELLTAP" : source_.ports.empty() ? "CORE SPACER" : "CORE";
         for (const Port& p : source_.ports) out_.ports.push_back({p.name, p.direction, "SIGNAL"});
         out_.ports.push_back({"VDD", "INOUT", "POWER"});
         out_.ports.push_back({"VSS", "INOUT", "GROUND"});
@@ -576,18 +663,17 @@ private:
     int via_ = 0, via_enclosure_ = 0, via_endcap_ = 0, metal2_width_ = 0, metal2_space_ = 0, metal2_enclosure_ = 0;
     int nwell_enclosure_ = 0, nwell_space_ = 0, psd_overhang_ = 0, end_extension_ = 0;
     int drain_extension_ = 0, psd_to_nfet_ = 0, psd_over_pfet_ = 0;
-    int psd_space_ = 0, psd_tap_enclosure_ = 0, psd_contact_overlap_ = 0, psd_to_ntap_ = 0, psd_over_pmos_ = 0;
-    int devices_left_ = 0;
-    Rect ntap_notch_;
+    int psd_space_ = 0, psd_tap_enclosure_ = 0, psd_contact_overlap_ = 0, psd_to_ntap_ = 0;
 
     int columns_ = 0;
     std::vector<int> x_;
-    std::vector<std::string> gate_net_;
+    std::vector<std::array<std::string, 2>> gate_nets_;  // nmos and pmos row
     std::vector<int> gate_length_at_;
     int nmos_bottom_ = 0, pmos_top_ = 0;
     std::vector<Device> devices_;
+    std::vector<Rect> rail_strips_;
     std::vector<Rect> taps_;
-    std::map<int, Rect> gates_;
+    std::vector<GatePart> gates_;
     std::map<std::pair<char, int>, int> centre_;
 };
 

@@ -26,6 +26,7 @@ struct PortView {
 
 struct Slice {
     std::string name;
+    std::string lef_class;  // CORE, CORE WELLTAP for the tap cell, CORE SPACER for a slice with no signal
     int width = 0;
     int height = 0;
     std::map<std::string, geom::Region> layers;  // by kit layer name, merged
@@ -51,6 +52,8 @@ struct Template {
     int vertical_offset = 0;
     int horizontal_pitch = 0;
     int horizontal_offset = 0;
+    int tap_distance = 0;
+    int tap_row_end = 0;
     std::string site;
 };
 

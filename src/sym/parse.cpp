@@ -116,6 +116,30 @@ int integer(const std::string& word, const std::string& file, int line, const st
     return std::stoi(word);
 }
 
+// NAME{PARAMETER} becomes NAME followed by the parameter's whole value
+std::string substitute(const std::string& word, const std::map<std::string, double>& parameters, const std::string& file,
+                       int line) {
+    std::string out;
+    for (size_t i = 0; i < word.size();) {
+        if (word[i] != '{') {
+            out += word[i++];
+            continue;
+        }
+        const size_t close = word.find('}', i);
+        if (close == std::string::npos) throw Error(file, line, "missing '}' in '" + word + "'");
+        const std::string name = word.substr(i + 1, close - i - 1);
+        const auto it = parameters.find(name);
+        if (it == parameters.end()) throw Error(file, line, "unknown parameter " + name + " in '" + word + "'");
+        const double value = it->second;
+        if (value != std::floor(value) || value < 0 || value > 1e6) {
+            throw Error(file, line, "parameter " + name + " in '" + word + "' is not a whole number");
+        }
+        out += std::to_string(static_cast<long>(value));
+        i = close + 1;
+    }
+    return out;
+}
+
 void expect_x(const std::string& word, const std::string& file, int line) {
     if (word.size() >= 2 && (word[0] == 'c' || word[0] == 'v')) {
         std::string digits = word.substr(1);
@@ -192,13 +216,15 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
         if (keyword == "cell") {
             arity(1, 1);
             if (!source.cell.empty()) throw Error(path, line, "cell given twice");
-            if (!is_name(words[1])) throw Error(path, line, "bad cell name '" + words[1] + "'");
-            source.cell = words[1];
+            source.cell = substitute(words[1], source.parameters, path, line);
+            if (!is_name(source.cell)) throw Error(path, line, "bad cell name '" + source.cell + "'");
         } else if (keyword == "pitches") {
             arity(1, 1);
             if (source.pitches != 0) throw Error(path, line, "pitches given twice");
-            source.pitches = integer(words[1], path, line, "pitch count");
-            if (source.pitches < 1 || source.pitches > 64) throw Error(path, line, "pitches must be 1 to 64");
+            const double pitches = evaluate(words[1], source.parameters, path, line);
+            if (pitches != std::floor(pitches)) throw Error(path, line, "bad pitch count '" + words[1] + "'");
+            if (pitches < 1 || pitches > 64) throw Error(path, line, "pitches must be 1 to 64");
+            source.pitches = static_cast<int>(pitches);
         } else if (keyword == "shift") {
             arity(1, 1);
             if (source.lines.at("shift") != line) throw Error(path, line, "shift given twice");
@@ -279,7 +305,8 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
             expect_track(c.track, 't', path, line);
             if (words.size() == 5) {
                 c.place = words[4];
-                if (c.place != "left" && c.place != "right") expect_track(c.place, 'v', path, line);
+                if (c.place.size() >= 2 && c.place[0] == 'c') integer(c.place.substr(1), path, line, "column");
+                else if (c.place != "left" && c.place != "right") expect_track(c.place, 'v', path, line);
             }
             source.contacts.push_back(c);
         } else if (keyword == "poly") {
@@ -333,6 +360,15 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
             expect_track(pin.from, pin.vertical ? 't' : 'v', path, line);
             expect_track(pin.to, pin.vertical ? 't' : 'v', path, line);
             source.pins.push_back(pin);
+        } else if (keyword == "tap") {
+            arity(2, 2);
+            Tap tap;
+            tap.line = line;
+            tap.net = words[1];
+            if (tap.net != "VDD" && tap.net != "VSS") throw Error(path, line, "a tap connects VDD or VSS, not " + tap.net);
+            tap.track = words[2];
+            expect_track(tap.track, 't', path, line);
+            source.taps.push_back(tap);
         } else {
             throw Error(path, line, "unknown keyword " + keyword);
         }
@@ -344,7 +380,10 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
     }
     if (source.cell.empty()) throw Error(path, 0, "no cell name");
     if (source.pitches == 0) throw Error(path, 0, "no pitches");
-    if (source.rows.empty()) throw Error(path, 0, "no device rows");
+    if (source.rows.empty() && source.taps.empty()) throw Error(path, 0, "no device rows or taps");
+    if (!source.rows.empty() && !source.taps.empty()) {
+        throw Error(path, source.taps.front().line, "a row slice carries no taps; they belong in the tap cell");
+    }
     for (const Port& port : source.ports) {
         bool pinned = false;
         for (const Pin& pin : source.pins) pinned = pinned || pin.net == port.name;

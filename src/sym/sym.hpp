@@ -64,6 +64,12 @@ struct Pin {
     std::string to;      // last crossing track
 };
 
+struct Tap {
+    int line = 0;
+    std::string net;    // VSS for a ptap, VDD for an ntap
+    std::string track;  // tK, the height of its contacts
+};
+
 struct Port {
     std::string name;
     std::string direction;  // INPUT, OUTPUT
@@ -84,6 +90,7 @@ struct Source {
     std::vector<Wire> wires;
     std::vector<Via> vias;
     std::vector<Pin> pins;
+    std::vector<Tap> taps;
     std::map<std::string, int> lines;  // first line of each keyword, for messages
 };
 

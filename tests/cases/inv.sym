@@ -1,6 +1,6 @@
 # a minimal valid slice, the base of sym/row_too_wide.sym
 cell inv
-pitches 1
+pitches 3
 
 input A
 output Y
@@ -8,9 +8,9 @@ output Y
 nmos 500 VSS A Y
 pmos 980 VDD A Y
 
-gate A 1 t4
+gate A 1 t4 left
 
 m1 Y c2 n c2 p
 
-pin A v1 t4
-pin Y v3 t3 t5
+pin A v0 t3 t4
+pin Y v1 t3 t5

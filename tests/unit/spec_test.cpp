@@ -225,8 +225,8 @@ TEST_CASE("spec refuses a kit it does not know", "[spec]") {
 TEST_CASE("spec refuses a slice pitch that does not divide the pad pitch", "[spec]") {
     std::vector<std::string> lines = committed_lines();
     const Entry e = find(lines, "template.slice_pitch");
-    // 32 times 2.4 is 76.8, not the pad's 80
-    lines[e.index] = "slice_pitch = 2.4";
+    // 160 times 0.48 is 76.8, not the pad's 80
+    lines[e.index] = "slice_pitch = 0.48";
     const std::string path = write(folder("relation") / "spec.toml", lines);
     const std::string message = refusal(path);
     CHECK_THAT(message, ContainsSubstring(at(path, e.index)));
