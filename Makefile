@@ -11,12 +11,15 @@ PACKAGES := cmake g++ make pkgconf rsync libboost-dev libtomlplusplus-dev nlohma
 SLICES := $(foreach c,$(CELLS),$(BUILD)/slices/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),$(BUILD)/schematics/$(c).spice)
 
+BLOCK := $(BUILD)/block
+PYTHON_EXE ?= python3
+
 SHELL := /bin/bash
 
-.PHONY: all setup packages program slices schematics test unit signoff clean
+.PHONY: all setup packages program slices schematics block test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: slices schematics
+all: slices schematics block
 
 packages:
 	@echo $(PACKAGES)
@@ -47,6 +50,17 @@ schematics: $(NETLISTS)
 
 $(BUILD)/schematics/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh
 	bash schematics/netlist.sh $* $(@D)
+
+# the routed block of the row slices; the summary ends with the flow's wall time
+block: slices
+	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	@SECONDS=0; \
+	SPEC=spec.toml SLICES=$(BUILD)/slices NETLIST=structures/block.v RUN=$(BLOCK) THREADS=$(JOBS) \
+	  openroad -exit -no_init -log $(BLOCK)/flow.log flow/block.tcl > /dev/null \
+	  || { tail -n 20 $(BLOCK)/flow.log; exit 1; }; \
+	$(PYTHON_EXE) flow/block_gds.py --def $(BLOCK)/6_final.def --slices $(BUILD)/slices --out $(BLOCK)/6_final.gds && \
+	echo "flow wall time: $$SECONDS s" >> $(BLOCK)/summary.txt
+	@cat $(BLOCK)/summary.txt
 
 test: unit signoff
 

@@ -1,0 +1,170 @@
+Routed block
+============
+
+The routed block shows that the row slices place and route with OpenROAD on
+the ``aslew_slice`` site, and that the result passes the kit's DRC and LVS.
+It holds the detector's delay line of 20 asdly stages and the 19 asswd
+switching detectors between neighbouring taps. OpenROAD adds astap and fills
+every gap with asdcap2 and asdcap3, so the block uses every row slice of the
+library. The digitizer's asdff, the select logic and the asstg chains join it
+when those cells are drawn.
+
+Netlist
+-------
+
+``structures/block.v`` is the structural netlist of module ``block``. Stage 0
+takes P on A, and each further stage takes Y of the stage before it. Detector
+``detector_i`` takes T of ``stage_i`` on A and T of the next stage on B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Net
+   * - P
+     - input
+     - A of ``stage_0``
+   * - LINE_END
+     - output
+     - Y of ``stage_19``
+   * - S[18:0]
+     - output
+     - S of ``detector_0`` to ``detector_18``
+   * - VDD, VSS
+     - supply
+     - Metal1 rails of every row, joined by Metal4 straps
+
+Building
+--------
+
+``make block`` builds the slices and then runs two steps. It removes
+``build/block/`` first, and writes nothing outside it.
+
+#. ``openroad -exit -no_init flow/block.tcl`` places and routes the block. The
+   script reads its paths and thread count from the environment variables
+   ``SPEC``, ``SLICES``, ``NETLIST``, ``RUN`` and ``THREADS``, which the
+   Makefile sets.
+#. ``flow/block_gds.py``, run with ``$PYTHON_EXE``, streams the routed DEF with
+   KLayout and the kit's layer map, and places the slices' own GDS cells in
+   it. It writes to a temporary name and renames, so a failed run leaves no
+   GDS.
+
+Any error stops the run with a non-zero exit. ``make block`` prints
+``build/block/summary.txt`` at the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File in ``build/block/``
+     - Contents
+   * - ``6_final.odb``, ``6_final.def``
+     - the placed and routed block
+   * - ``6_final.gds``
+     - the block with top cell ``block``, the slices as cell references
+   * - ``summary.txt``
+     - core area, instances of each cell, wire length and wall time
+   * - ``flow.log``
+     - the OpenROAD log
+   * - ``wire_length.txt``
+     - OpenROAD's wire length of each signal net
+   * - ``route_drc.rpt``
+     - the detailed router's violations, empty when there are none
+
+Flow
+----
+
+The script reads the site, the slice pitch and height, the rail width, the
+track grid and the tap distances from ``[template]`` in ``spec.toml``.
+
+Floorplan
+   The core is sized for a utilisation of 0.5 before taps and fillers, in
+   rows of the ``aslew_slice`` site. Its lower left corner lies on the track
+   grid, one row height above the die edge and 2.5 µm in from it.
+
+Tracks
+   Metal2 and Metal4 have vertical tracks at a pitch of 0.5 µm with an offset
+   of 0.25 µm, and Metal1, Metal3 and Metal5 have horizontal tracks at a pitch
+   of 0.42 µm with an offset of 0. The tracks of the other direction on each
+   layer follow the same grid. TopMetal1 and TopMetal2 keep the tech LEF's
+   tracks. Signals are routed on Metal2 to Metal5, and Metal1 holds only the
+   rails and the slices' pins.
+
+Taps
+   ``tapcell`` places astap with a distance of 18 µm, and astap is also its
+   endcap, because tapcell staggers taps between rows and leaves some rows
+   with no tap near an end. After placement the script checks every row
+   against ``tap_distance`` and ``tap_row_end`` and stops on a row that breaks
+   either.
+
+Power grid
+   ``pdngen`` follows the Metal1 rails with 0.44 µm stripes and joins them
+   with 1.0 µm Metal4 straps at a pitch of 20 µm. The straps are the block's
+   VDD and VSS pins.
+
+Pins
+   ``place_pins`` may use Metal3 on the left and right edges and Metal2 at
+   the top and bottom. In the run below all 21 signal pins are on Metal3.
+
+Placement
+   Global placement is not timing driven, since the slices have no Liberty
+   yet. Detailed placement leaves no one-site gap. This OpenROAD does so by
+   itself when the library has no one-site spacer, and its
+   ``-disallow_one_site_gaps`` option only warns that it is deprecated.
+   ``check_placement`` confirms it. ``filler_placement`` then fills every gap
+   with asdcap2 and asdcap3 before routing, and the script checks that every
+   row is covered from end to end.
+
+Routing
+   Global routing runs at most 50 congestion iterations. Detailed routing
+   runs with ``-or_seed 1``, at most 64 iterations, and as many threads as
+   ``nproc`` reports. The script stops if a violation remains or an
+   instance's supply pin is on no net.
+
+Stream
+   Routing, pins and labels go on the layers of the kit's ``sg13g2.map``.
+   Wires and pins are on datatype 0, pins also on datatype 2, and pin names
+   on datatype 25, where the kit's LVS reads labels.
+
+Results
+-------
+
+The figures below come from one run of ``make block`` on 2026-12-19, on a
+machine where ``nproc`` gave 8, with OpenROAD 26Q2 and KLayout 0.30.8. The
+flow is deterministic, and a second run gave the same DEF. The wall time
+covers both steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Core
+     - 27.00 × 30.24 µm in 8 rows, 816.5 µm²
+   * - Die
+     - 32.00 × 37.80 µm
+   * - asdly
+     - 20
+   * - asswd
+     - 19
+   * - astap
+     - 21
+   * - asdcap2
+     - 29
+   * - asdcap3
+     - 39
+   * - Signal wire length
+     - 688.6 µm
+   * - Wall time
+     - 12 s
+
+Every row holds an astap at each end, and no two astap in a row stand more
+than 26 µm apart. The detailed router finished with no violation.
+
+Sign-off
+--------
+
+``signoff run signoff/aslew.toml --only routed -v`` judges the block. On the
+outputs of the run above it passed. It found each of the five row slices in
+the GDS as now drawn, matched 370 devices in LVS and reported no KLayout DRC
+violation. It does not check the block's timing, antennas or density.
