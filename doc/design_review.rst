@@ -1,14 +1,12 @@
 Design review
 =============
 
-This table holds the project's record of the design review of the plan
-(*aslew architecture*, Design review). It has one row for each of the ten
-findings, with the failing case, its severity, the fix the plan makes and the
-test or run that covers it. The project is at its first step. Only two row
-slices, asdly (the delay inverter) and asswd (the switching detector), are
-drawn, and they are checked with the kit's DRC and LVS and with signoff. No
-covering test in the table is built yet. Each one is listed in
-``signoff/pending`` under the key given in brackets until it runs.
+These tables hold the project's record of the reviews of the plan (*Design
+review of the architecture*). Each row gives a finding with its failing case,
+its severity, the fix the plan makes and the test or run that covers it. The
+library holds the row slices asdly, asswd, astap, asdcap2 and asdcap3 and the
+OpenROAD block built from them. A covering test that is not built yet is
+listed in ``signoff/pending`` under the key given in brackets until it runs.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +47,10 @@ covering test in the table is built yet. Each one is listed in
      - The OpenROAD block holds the detector, asstg chains from the select
        register to the segment data ports, and asdcap and astap slices placed
        before detailed routing.
-     - signoff's routed check on the OpenROAD block in every CI run. Not built
-       yet (``aslew:routed``, ``plan:structure:block``).
+     - signoff's routed check on the OpenROAD block in every CI run. The block
+       holds the delay line, its asswd detectors, astap and asdcap. The
+       detector's flops and select logic and the asstg chains join it with
+       their cells (``plan:structure:block``).
    * - 4
      - The kit's input pad delays rising and falling edges by very different
        amounts, so a clock taken straight from the pad has a stretched high
@@ -125,44 +125,129 @@ covering test in the table is built yet. Each one is listed in
      - The kit's DRC on asseg and on the asseg array. Not built yet
        (``plan:bench:asseg_drc``).
 
-Second review
-=============
+After the first slices
+======================
 
-A second review of the plan found three cases by reading. Each concerns a part
-that is not built yet, so none was simulated. The rule each one sets is written
-into the part's row in ``signoff/pending`` and stands until the part and its
-test are built.
+The first two slices and a second reading of the plan found rows 11 to 14.
+Rows 12 to 14 came from reading alone and concern parts that are not built
+yet, so the rule each one sets stands in the part's row of
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 30 26
+   :widths: 4 30 8 30 28
 
    * - No.
-     - Case
-     - Rule for the part
-     - Status
-   * - 1
-     - When EN rises while CLK is low, VALID as defined rises one CLK cycle
-       before the select register loads the new code, so the driver runs the
-       previous or a random selection for that cycle. A bench with EN rising
-       while CLK is high does not show it.
-     - VALID rises on the CLK edge that loads the select register after P
-       falls, and is cleared directly while EN is low. The detector bench
-       raises EN in both phases of CLK.
-     - Not built yet (``plan:review:valid_phase``).
-   * - 2
-     - Slew jumps at each select threshold, so its extremes lie just beside the
-       thresholds, inside the allowed range, while fixed corners can all land
-       in the middle of a code band and pass.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - 11
+     - A slice contact on a rail line merges with a kit cell's contact of the
+       next row into a bar that breaks CntB.a1 and CntB.b. The tap tongues
+       that avoided it made asswd 2.1 times the area of sg13g2_nor2b_1.
+     - major
+     - Row slices carry no taps, and astap is the tap cell. The slice pitch is
+       one 0.5 µm track.
+     - signoff's drc, which places astap on both sides of each cell, and its
+       routed check on the block. signoff's abutment item is open for a fault
+       of its own arrangement (``aslew:abutment:rows_3.78um``), and
+       ``tests/kit_rows.sh`` stands in for it with full kit rows on the
+       kit's own lattice above and below each slice. The area rows
+       asswd_area and asdly_area of the locked limits.
+   * - 12
+     - EN rises while CLK is low, and VALID rises one CLK cycle before the
+       select register loads the new word, so the driver runs the previous or
+       a random selection for a cycle. A bench with EN rising while CLK is
+       high does not show it.
+     - major
+     - VALID is an asdff on inverted CLK with D = E2 and RN = EN, so it rises
+       on the edge that loads the new word and clears at once while EN is
+       low.
+     - Icarus cases with EN rising in each CLK phase, and the extracted
+       detector bench. Not built yet (``plan:review:valid_phase``).
+   * - 13
+     - Slew jumps at each select threshold, so its extremes lie just beside
+       the thresholds, while fixed corners can all land inside a band and
+       pass.
+     - major
      - ``spec.toml`` holds an absolute minimum and maximum slew no more than
-       1.6 apart. Every corner is judged against them, together with points
-       just either side of each threshold, reached by sweeping supply and
-       temperature between corners.
-     - Not built yet (``plan:review:slew_extremes``).
-   * - 3
-     - An EN low pulse shorter than the gap between two falling CLK edges, or
-       any EN low while the clock is stopped, is never sampled. No pulse P is
-       made, and VALID returns with the old code.
-     - The entry flops are an asdff variant with asynchronous clear, held
-       clear while EN is low, so every rise of EN produces a pulse P.
-     - Not built yet (``plan:review:short_en_low``, ``plan:cell:asdff_clear``).
+       1.6 apart, the thresholds are spaced geometrically, and the threshold
+       bench simulates the slew just either side of each crossing.
+     - The threshold bench, the crossing nearest typ in CI and all crossings
+       in ``make sim-all``. Not built yet (``plan:review:slew_extremes``).
+   * - 14
+     - An EN low pulse between two falling CLK edges, or any EN low while the
+       clock is stopped, is never sampled. No pulse P is made, and VALID
+       returns with the old word.
+     - major
+     - asdff has an asynchronous clear, and EN clears the entry flops, so
+       every rise of EN gives a new P.
+     - Icarus cases with a one-period EN low pulse, clock running and
+       stopped, and the same on the extracted detector. Not built yet
+       (``plan:review:short_en_low``, ``plan:cell:asdff_clear``).
+
+Review of the tapless template
+==============================
+
+The review of the tapless template and the detector changes found rows 15 to
+19, by hand calculation, the tools' own behaviour and short runs on stand-in
+circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - 15
+     - Detailed placement on a 0.5 µm site leaves gaps of any width. A one- or
+       two-track gap leaves the template wells closer than NW.b, and a well
+       island past a gap holds PMOS with no tap.
+     - critical
+     - No one-track gap, and asdcap in two and three tracks fills every gap
+       before detailed routing.
+     - signoff's routed check on the OpenROAD block, whose flow places with
+       ``-disallow_one_site_gaps`` and fills with asdcap2 and asdcap3 before
+       routing (``flow/block.tcl``).
+   * - 16
+     - With CLK rising at 0, 4 and 8 ns, EN rising at 1.9 ns gives VALID 6.1
+       ns later and EN at 2.1 ns gives it 9.9 ns later. Valid one cycle after
+       enable holds only from the rise of P.
+     - major
+     - Latency is one CLK period from the rise of P, and 1.5 to 2.5 periods
+       from the rise of EN.
+     - Icarus cases and the extracted detector bench with EN rising in each
+       CLK phase, checking both latencies. Not built yet
+       (``plan:review:latency``).
+   * - 17
+     - One code serves both edges, but the rise follows the PMOS and the fall
+       the NMOS. At sf and 1.2 V one code holds a band spread of 1.50, and the
+       best thresholds leave a worst band of 1.61 over 45 points.
+     - major
+     - The threshold bench runs every process corner, judges rise and fall
+       separately and lists the corners that one code cannot hold. The line
+       tracks the driver's operating point.
+     - The threshold bench in CI and in ``make sim-all``, with its list of
+       misses. Not built yet (``plan:review:rise_fall_bands``).
+   * - 18
+     - At ff, 1.32 V and -40 C the pad crosses 20% three times as the pad
+       capacitance rings with the bond wire, so the 20% to 80% time depends
+       on the crossing chosen.
+     - major
+     - Slew is measured at the load on the board side, from the last 20%
+       crossing to the first 80% crossing, with an overshoot row.
+     - The slew bench's own measurement, with a hand check on one edge. Not
+       built yet (``plan:review:slew_crossings``).
+   * - 19
+     - OpenROAD's tapcell puts the first tap at the distance in R0 rows and at
+       twice the distance in MX rows, so with -distance 36 the first 16 µm of
+       a row lie more than 20 µm from a tie.
+     - minor
+     - Every row end lies within 18 µm of an astap.
+     - The block flow, which checks every row's taps after tapcell and fails
+       when a point lies farther than 18 µm from an astap, and signoff's
+       routed check, whose DRC runs the kit's LU.a rule on the block.

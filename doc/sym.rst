@@ -4,10 +4,11 @@ Symbolic slice format
 A ``.sym`` file describes one row slice of aslew on a grid, in the way a stick
 diagram does. It names the slice's nets, one row of nmos and one row of pmos
 devices column by column, the gate contacts, poly bars, Metal1 and Metal2
-wires, Via1 cuts and pins. The compiler turns the grid into nanometres from
-``spec.toml`` and from the kit's DRC rule table, adds the rails, taps, implants
-and well of the slice template, and writes GDS and LEF from the same shapes.
-This page describes what the parser and the compiler do.
+wires, Via1 cuts and pins. The tap cell names its taps instead of device rows.
+The compiler turns the grid into nanometres from ``spec.toml`` and from the
+kit's DRC rule table, adds the rails, implants and well of the slice template,
+and writes GDS and LEF from the same shapes. This page describes what the
+parser and the compiler do.
 
 Compiling a slice
 -----------------
@@ -44,9 +45,10 @@ it names, and the ``.sym`` file. It writes three files.
    * - ``-o``, ``--output PATH``
      - The GDS to write. Required.
    * - ``-D``, ``--define NAME=VALUE``
-     - Overrides the parameter ``NAME`` of the ``.sym`` file with ``VALUE``
-       in nm. It may be given more than once. Each name must be declared by a
-       ``param`` statement in the file.
+     - Overrides the parameter ``NAME`` of the ``.sym`` file with ``VALUE``.
+       It may be given more than once. Each name must be declared by a
+       ``param`` statement in the file. ``aslew slice cells/asdcap.sym -D
+       tracks=3`` draws asdcap3.
    * - ``--spec PATH``
      - The ``spec.toml`` to read instead of the one in the current directory.
        It is an option of ``aslew`` itself and comes before ``slice``, as in
@@ -74,11 +76,16 @@ column to its right. With the values read from the kit's rule table (Gat_a
 0.13 µm, Cnt_f 0.11 µm, Cnt_a 0.16 µm), a gate of the minimum length lies
 255 nm from each diffusion beside it, and diffusion columns are 510 nm apart.
 
-The devices start at the left, clear of the tap tongues described under
-`Tap tongues`_. The left edge of the device Activ lies the larger of Act_b and
-pSD_d1 + pSD_c to the right of the tongue's Activ, and the ``shift``
-statement moves it further right. Column 0 lies Cnt_a/2 + Cnt_c inside that edge, and the last
-column lies the same distance inside the right edge of the device Activ.
+The one exception is an end column, the first or the last, whose diffusion has
+no contact in any row. Its Activ ends Act_c past the gate, and its column
+centre lies Cnt_a/2 + Cnt_c inside that end.
+
+The left edge of the device Activ lies Act_b/2 inside the left side of the
+slice, and the ``shift`` statement moves it further right. Column 0 lies
+Cnt_a/2 + Cnt_c inside that edge, and the last column lies the same distance
+inside the right edge of the device Activ, which must stay Act_b/2 inside the
+right side. Two slices side by side therefore keep Act_b between their
+devices.
 
 Tracks
 ~~~~~~
@@ -108,13 +115,14 @@ downwards from a fixed top edge. Each device's Activ is as high as its width.
    * - nmos bottom
      - The larger of ``tap_half_height`` + Gat_d + Gat_c and
        ``psd_tap_half_height`` + pSD_j.
-     - The gate poly reaches Gat_c past the Activ and keeps Gat_d from the
-       VSS tap strip. The NFET gate keeps pSD_j from the tap strip's implant.
+     - The gate poly reaches Gat_c past the Activ and keeps Gat_d from a tap
+       strip that a kit cell of the next row may hold on the VSS rail line.
+       The NFET gate keeps pSD_j from the implant band along that line.
    * - pmos top
      - The smaller of ``slice_height`` − ``tap_half_height`` − Gat_d − Gat_c
        and ``psd_top`` − pSD_i.
-     - The gate poly keeps Gat_d from the VDD tap strip, and the pmos implant
-       encloses the PFET gate by pSD_i.
+     - The gate poly keeps Gat_d from a kit cell's tap strip on the VDD rail
+       line, and the pmos implant encloses the PFET gate by pSD_i.
    * - nmos top
      - At most ``nwell_bottom`` − NW_d.
      - The NWell keeps NW_d from the N+ Activ.
@@ -149,10 +157,12 @@ Statements
    * - Statement
      - Meaning
    * - ``cell NAME``
-     - Names the GDS cell and the LEF macro. Required, and given once.
-   * - ``pitches N``
-     - The slice is *N* slice pitches wide, with *N* from 1 to 64. Required,
-       and given once.
+     - Names the GDS cell and the LEF macro. Required, and given once. A
+       parameter in braces is replaced by its value, which must be a whole
+       number, so ``asdcap{tracks}`` with ``tracks`` 3 names asdcap3.
+   * - ``pitches EXPR``
+     - The slice is *EXPR* slice pitches wide, a whole number from 1 to 64.
+       Required, and given once.
    * - ``shift EXPR``
      - Moves the devices right by *EXPR* nm from their leftmost place. The
        value is on the manufacturing grid and not negative. It is 0 when the
@@ -178,10 +188,11 @@ Statements
    * - ``pmos WIDTH D G D ... D``
      - The pmos row, written as the nmos row.
    * - ``gate NET COLUMN tK [PLACE]``
-     - A gate contact on gate column *COLUMN*, which must carry *NET*, at the
-       height of track ``tK``. Without *PLACE* the contact sits on the gate.
-       ``left`` and ``right`` push it off the gate to the place named by
-       ``cK-`` and ``cK+``. A vertical track ``vK`` puts it on that track.
+     - A gate contact on gate column *COLUMN*, which must carry *NET* in one
+       of its rows, at the height of track ``tK``. Without *PLACE* the contact
+       sits on the gate. ``left`` and ``right`` push it off the gate to the
+       place named by ``cK-`` and ``cK+``. A vertical track ``vK`` or a column
+       ``cK`` puts it at that x, and poly joins it to its gate.
    * - ``poly NET FROM TO tK``
      - A poly bar along track ``tK`` joining gate columns *FROM* and *TO*,
        which must both carry *NET*, as must every gate column between them.
@@ -199,10 +210,17 @@ Statements
    * - ``pin NET tK vA [vB]``
      - A horizontal Metal1 pin on track ``tK`` from track ``vA`` to track
        ``vB``.
+   * - ``tap NET tK``
+     - A tap to *NET*, a ptap for ``VSS`` beside the VSS rail or an ntap for
+       ``VDD`` beside the VDD rail, with its contacts centred on track ``tK``.
+       Only the tap cell holds taps, and it holds no device rows.
 
-At most one nmos row and one pmos row are allowed, and at least one row is
-required. A gate column carries the same net and the same length in both
-rows, and one gate stripe runs through both.
+At most one nmos row and one pmos row are allowed, and a slice other than the
+tap cell needs at least one. A gate column has the same length in both rows.
+Where it carries the same net in both, one gate stripe runs through both rows.
+Where the nets differ, the column is split into one stripe for each row, which
+must keep Gat_b from each other. asdcap uses this to tie its nmos gate to VDD
+and its pmos gate to VSS in one column.
 
 Position words
 ~~~~~~~~~~~~~~
@@ -255,45 +273,47 @@ multiple of twice the grid, so that both gate edges lie on the grid.
 Shapes the compiler adds
 ------------------------
 
-Rails and tap strips
-~~~~~~~~~~~~~~~~~~~~
+Rails
+~~~~~
 
 Metal1 rails run along the full width of the slice, VSS centred on the bottom
 edge and VDD centred on the top edge, each ``rail_width`` wide. They are drawn
 on Metal1 drawing and Metal1 pin, and each has a label at the middle of its
-edge. Under each rail a tap strip of Activ runs the full width, reaching
-``tap_half_height`` to either side of the edge. The strip under VSS lies in a
-pSD band of ``psd_tap_half_height`` to either side of the edge and is a
-substrate tap. The strip under VDD lies in the NWell without pSD and is a well
-tap.
-
-Tap tongues
-~~~~~~~~~~~
-
-The kit's cells contact their taps on the rail line at their own lattice, which
-a slice pitch cannot share. A contact of the slice on the rail line could
-therefore merge with a contact of a kit cell in the next row. A slice instead
-contacts each tap strip once, in a tongue of Activ that rises from the strip at
-the left side of the slice.
-
-Each tongue is Cnt_a + 2 × Cnt_c wide. Its contact begins Cnt_b beyond the
-edge of a contact centred on the rail line, and the tongue covers the contact
-by Cnt_c. A Metal1 strip Cnt_a wide runs from the rail over the contact and
-past it by M1_c1. The tongue stands the larger of Act_b/2 and pSD_b/2 + pSD_c1
-from the left side, so that the tongue of a mirrored neighbour keeps Act_b on
-Activ and pSD_b on pSD. The VSS tongue has its own pSD, which encloses its
-Activ by pSD_c1 and overlaps its contact by at least Cnt_g2.
+edge. No slice draws Activ or contacts on a rail line. The kit's cells contact
+their tap strips there on a 0.48 µm lattice of their own, and a contact of a
+slice on that line would merge with theirs in the next row into a bar that
+breaks CntB.a1 and CntB.b.
 
 Implants and well
 ~~~~~~~~~~~~~~~~~
 
-The pmos implant is a pSD band from ``psd_bottom`` to ``psd_top``. Both pSD
-bands reach past each slice side by the larger of pSD_c1 and pSD_c − Act_b/2,
-so that the implant covers the tap strip and encloses a pmos device standing
-Act_b/2 from the side by pSD_c. The pmos band has a notch around the VDD
-tongue, which keeps pSD_d1 from it. The NWell runs from ``nwell_bottom`` to
-``nwell_top`` and reaches ``nwell_side_overhang`` past each side. A
-placement boundary covers the slice outline.
+A pSD band of ``psd_tap_half_height`` to either side of the VSS edge runs the
+full width, where the kit's cells have their substrate tap strip. The pmos
+implant is a pSD band from ``psd_bottom`` to ``psd_top``, which the tap cell
+leaves out. Both bands reach past each slice side by the larger of pSD_c1 and
+pSD_c − Act_b/2, so that the implant encloses a pmos device standing Act_b/2
+from the side by pSD_c. The NWell runs from ``nwell_bottom`` to ``nwell_top``
+and reaches ``nwell_side_overhang`` past each side. A placement boundary
+covers the slice outline. These edges are those of the kit's cells, so a row
+of kit cells beside a row of slices keeps its own tap strips and implants.
+
+Taps
+~~~~
+
+Row slices carry no taps. The tap cell, astap, holds one tap beside each rail.
+Each tap is an island of Activ that holds a row of Cnt_a contacts centred on
+its track, as many as fit at the contact pitch, with Cnt_c of Activ around
+them. The island keeps Act_b from a kit cell's tap strip on the rail line,
+which reaches ``tap_half_height`` from it, and it grows away from the rail
+until it holds the least Activ area Act_d. A Metal1 strip as wide as the
+contact row runs from the rail over the contacts and past them by M1_c1.
+
+The ntap island stands Act_b/2 from each side of the cell, so that it keeps
+Act_b from a neighbour's devices and pSD_d1 from a neighbour's implant. The
+ptap island stands the larger of Act_b/2 and pSD_b/2 + pSD_c1 from each side.
+Its own pSD encloses it by pSD_c1, overlaps its contacts by at least Cnt_g2,
+and joins the band along the VSS edge, so that it keeps pSD_b from the ptap
+implant of an astap beside it.
 
 Devices and gate poly
 ~~~~~~~~~~~~~~~~~~~~~
@@ -306,7 +326,9 @@ diffusion, the Activ steps there.
 
 Each gate column has one GatPoly stripe, as wide as the gate length, which runs
 from the lowest to the highest device Activ in that column in both rows and
-past them by Gat_c.
+past them by Gat_c. A split column has one such stripe in each row. A stripe
+grows along its column to cover every gate contact and poly bar of its net
+there.
 
 Diffusion contacts
 ~~~~~~~~~~~~~~~~~~
@@ -365,8 +387,9 @@ Labels and the LEF
 ~~~~~~~~~~~~~~~~~~
 
 Labels are written on Metal1 text, one for each rail and one for each pin, at
-positions rounded down to the grid. The LEF macro has class CORE, symmetry X
-and Y, and the site of the template. Each port lists every Metal1 and Metal2
+positions rounded down to the grid. The LEF macro has symmetry X and Y and the
+site of the template. Its class is CORE WELLTAP for the tap cell, CORE SPACER
+for a slice with no signal port, such as asdcap, and CORE for the others. Each port lists every Metal1 and Metal2
 shape of its net, not only its pin. Inputs and outputs are signal pins. VDD and
 VSS are inout power and ground pins with abutment shape. The Metal1 and Metal2
 of internal nets are obstructions.
@@ -402,8 +425,13 @@ Reading the file
        ``cell given twice``, ``pitches given twice``, ``shift given twice``
    * - Every net used is declared.
      - ``unknown net NET``
-   * - The pitch count lies in range.
-     - ``pitches must be 1 to 64``
+   * - The pitch count is a whole number in range.
+     - ``bad pitch count 'EXPR'``, ``pitches must be 1 to 64``
+   * - A parameter in a cell name exists and is a whole number.
+     - ``unknown parameter NAME in 'WORD'``, ``parameter NAME in 'WORD' is
+       not a whole number``, ``missing '}' in 'WORD'``
+   * - A tap connects a rail.
+     - ``a tap connects VDD or VSS, not NET``
    * - Columns, tracks and positions are well formed.
      - ``bad column 'WORD'``, ``expected a track vK, got 'WORD'``,
        ``bad horizontal position 'WORD' (cK, cK+, cK- or vK)``,
@@ -418,10 +446,12 @@ Reading the file
      - ``pin on NET, which is not a port``
 
 After the last line the parser checks the file as a whole. It reports
-``no cell name``, ``no pitches`` and ``no device rows`` with the file name
-only, and ``no parameter NAME to override`` for a ``-D`` name that no
-``param`` declares. A port without a pin gives ``port NET has no pin`` at the
-line of the ``input`` or ``output`` statement that declares it.
+``no cell name``, ``no pitches`` and ``no device rows or taps`` with the file
+name only, and ``no parameter NAME to override`` for a ``-D`` name that no
+``param`` declares. A file with both device rows and taps gives ``a row slice
+carries no taps; they belong in the tap cell`` at the line of its first tap. A
+port without a pin gives ``port NET has no pin`` at the line of the ``input``
+or ``output`` statement that declares it.
 
 Compiling
 ~~~~~~~~~
@@ -436,8 +466,8 @@ Compiling
      - ``one nmos row and one pmos row at most``
    * - Both rows have the same columns.
      - ``the device rows have different column counts``
-   * - A gate column has one net and one length in both rows.
-     - ``gate column K differs between the rows``
+   * - A gate column has one length in both rows.
+     - ``gate column K differs in length between the rows``
    * - Lengths and widths lie on the grid and are positive.
      - ``row width W nm is off the G nm grid``,
        ``row width must be positive``, ``row width is out of range``, and the
@@ -451,25 +481,37 @@ Compiling
      - ``nmos at column K reaches into the NWell keep-out (NW_d)``
    * - The pmos row stays NW_c inside the NWell.
      - ``pmos at column K leaves the NWell enclosure (NW_c)``
-   * - The devices fit beside the tongues, Act_b/2 from the right side, with
-       a shift on the grid and not negative.
-     - ``the devices (SPAN nm with shift S) do not fit in N pitches beside
-       the taps``, ``shift S nm is off the G nm grid``, ``shift is out of range``,
-       ``shift must not be negative; it counts from the taps``
+   * - The devices fit between Act_b/2 from the left side, moved by the
+       shift, and Act_b/2 from the right side, with a shift on the grid and
+       not negative.
+     - ``the devices (SPAN nm with shift S) do not fit in N pitches``,
+       ``shift S nm is off the G nm grid``, ``shift is out of range``,
+       ``shift must not be negative``
    * - Each contacted diffusion holds a contact.
      - ``diffusion at column K is too narrow for a contact``
    * - A gate contact or poly bar names a gate column of its net.
      - ``column K is not a gate column``, ``gate column K carries NET, not
        NET``
-   * - A gate contact touches its gate.
-     - ``gate contact of NET is off its gate``
-   * - A gate contact's pad keeps Gat_b from the other gate stripes.
+   * - The stripes of a split column keep Gat_b from each other.
+     - ``the stripes of split gate column K come closer than Gat_b``
+   * - A gate contact's pad and the poly that joins it keep Gat_b from the
+       other gate stripes.
      - ``gate contact of NET lies closer than Gat_b to gate column K``
-   * - A gate contact keeps Cnt_e from every Activ, taps and tongues
-       included.
-     - ``gate contact of NET lies closer than Cnt_e to Activ``
-   * - A poly bar keeps Gat_d from every Activ, the tap strips and tongues included.
+   * - A gate contact keeps Cnt_e, and its pad and joining poly keep Gat_d,
+       from every Activ. Taps count, and so do the tap strips that a kit cell
+       of the next row may hold along the rail lines.
+     - ``gate contact of NET lies closer than Cnt_e to Activ``,
+       ``gate contact of NET lies closer than Gat_d to Activ``
+   * - A poly bar keeps Gat_d from every Activ, counted in the same way.
      - ``poly bar of NET lies closer than Gat_d to Activ``
+   * - A tap lies in the half of the slice beside its rail, its contacts keep
+       Cnt_b from a contact centred on the rail line, and its island keeps
+       Act_b from a tap strip on that line.
+     - ``tap of NET lies away from its rail``, ``tap contact of NET lies on
+       the rail line, closer than Cnt_b to a contact centred on it``,
+       ``tap of NET lies closer than Act_b to a tap strip on the rail line``
+   * - A tap holds at least one contact.
+     - ``the slice is too narrow for a tap contact``
    * - A poly bar crosses only gate columns of its net.
      - ``poly bar of NET crosses gate column K``
    * - Positions exist.
@@ -490,11 +532,14 @@ compiler checks neither the spacing between shapes of different nets nor that
 each net is connected. These are left to the kit's DRC and LVS.
 
 Before it reads the ``.sym`` file, aslew reads ``spec.toml`` and checks it
-against the kit. Among these checks, every template length must lie on the manufacturing grid, the tap strip must
-be at least Act_a high, the rail at least M1_a wide, and ``pad_pitch`` must
-equal the width of the pad cell in the kit's pad LEF. The rules that
-``spec.toml`` names must exist in the kit's table, and ``guard_ring_space``
-must be no less than its rule. These messages name ``spec.toml`` and the line
+against the kit. Among these checks, every template length must lie on the
+manufacturing grid, ``tap_half_height`` must give a strip at least Act_a high,
+the rail must be at least M1_a wide, and ``pad_pitch`` must equal the width of
+the pad cell in the kit's pad LEF. The rules that ``spec.toml`` names must
+exist in the kit's table, and ``guard_ring_space`` must be no less than its
+rule. The tap distances must keep every point of a row within ``tap_rule``
+(LU_a, 20 µm) of a tie, counting half of ``tap_distance``, or all of
+``tap_row_end``, along the row and one slice height across it. These messages name ``spec.toml`` and the line
 of the key at fault.
 
 Rules read from the kit
@@ -513,15 +558,15 @@ checked is one the compiler tests the slice against and reports by name.
      - What it sets
    * - Cnt_a
      - The size of every contact, the column pitch, the end extension of the
-       outer diffusions, the width of the tongues, and the width of the Metal1
-       over diffusion, tongue and gate contacts.
+       outer diffusions, and the width of the Metal1 over diffusion and gate
+       contacts.
    * - Cnt_b
-     - The space between the contacts of one diffusion, and the clearance of
-       the tongue contact from a contact on the rail line.
+     - The space between the contacts of one diffusion or tap, and the
+       clearance of a tap contact from a contact on the rail line, checked.
    * - Cnt_c
      - The Activ enclosure of contacts, which sets the room for diffusion
        contacts, the end extension of the outer diffusions and the size of
-       the tongues.
+       the tap islands.
    * - Cnt_d
      - The poly enclosure of a gate contact, which sets the pad size.
    * - Cnt_e
@@ -529,33 +574,36 @@ checked is one the compiler tests the slice against and reports by name.
    * - Cnt_f
      - The space from a diffusion contact to a gate, in the column pitch.
    * - Cnt_g2
-     - The least overlap of the VSS tongue's pSD over its contact.
+     - The least overlap of the ptap's pSD over its contacts.
    * - Act_a
      - The least device width, checked.
    * - Act_b
-     - The least space from the tongues to the devices. Half of it is the
-       least distance of the tongues from the left side and of the devices
-       from the right side, and it enters the pSD overhang.
+     - Half of it is the least distance of the devices and the taps from the
+       slice sides, and it enters the pSD overhang. A tap island keeps all of
+       it from a tap strip on the rail line, checked.
    * - Act_c
-     - The least Activ extension past a gate edge.
+     - The least Activ extension past a gate edge, and the whole extension of
+       an end diffusion with no contact.
+   * - Act_d
+     - The least area of a tap island.
    * - Gat_a
      - The default and least gate length, and the height of a poly bar.
    * - Gat_b
      - The least distance from a gate contact pad to the other gate stripes,
-       checked.
+       and between the stripes of a split column, checked.
    * - Gat_c
      - The gate endcap past the Activ, and the nmos bottom and pmos top.
    * - Gat_d
-     - The space from gate poly to the tap strips, in the nmos bottom and
-       pmos top, and the least distance from a poly bar to device Activ,
-       checked.
+     - The space from gate poly to a kit cell's tap strip, in the nmos bottom
+       and pmos top, and the least distance from a poly bar or a gate
+       contact's poly to Activ, checked.
    * - M1_a
      - The width of ``m1`` wires.
    * - M1_b
      - The push of ``cK+`` and ``cK-`` contacts, the pin clearance from the
        slice sides, and the Metal1 notch filling.
    * - M1_c1
-     - The Metal1 endcap over diffusion, tongue and gate contacts.
+     - The Metal1 endcap over diffusion, tap and gate contacts.
    * - V1_a
      - The size of Via1, and the width and end extension of pins.
    * - V1_c
@@ -574,16 +622,14 @@ checked is one the compiler tests the slice against and reports by name.
    * - NW_d
      - The highest nmos top below ``nwell_bottom``, checked.
    * - pSD_b
-     - The distance of the tongues from the left side, half of it.
+     - The distance of a ptap island from the slice sides, half of it.
    * - pSD_c
-     - The space from the VDD tongue notch to the devices, and the pSD
-       overhang past the slice sides.
+     - The pSD overhang past the slice sides.
    * - pSD_c1
-     - The pSD enclosure of the VSS tongue, its distance from the left side,
+     - The pSD enclosure of a ptap island, its distance from the slice sides,
        and the least pSD overhang past the slice sides.
    * - pSD_d1
-     - The pSD notch around the VDD tongue, and the space from it to the
-       devices.
+     - The space from a neighbour's pmos implant to an ntap island.
    * - pSD_i
      - The pmos top below ``psd_top``.
    * - pSD_j
