@@ -85,30 +85,28 @@ else
   report "tap island near a kit strip" "the planted slice could not be made"
 fi
 
+# a check that cannot run exits 2 with a message naming what is wrong
+expect_unrunnable() {
+  local name=$1 words=$2
+  if ((status == 0)); then
+    report "$name" "accepted"
+  elif ((status != 2)); then
+    report "$name" "expected status 2, got $status: $output"
+  elif [[ $output != *"$words"* ]]; then
+    report "$name" "expected '$words' in: $output"
+  else
+    report "$name" ok
+  fi
+}
+
 # a missing slice
 check missing --tap astap "$work/missing" "$slices/astap.gds" "$work/nowhere/asdly.gds"
-if ((status == 0)); then
-  report "missing GDS" "accepted"
-elif ((status != 2)); then
-  report "missing GDS" "expected status 2, got $status: $output"
-elif [[ $output != *"$work/nowhere/asdly.gds"* ]]; then
-  report "missing GDS" "message does not name the file: $output"
-else
-  report "missing GDS" ok
-fi
+expect_unrunnable "missing GDS" "$work/nowhere/asdly.gds"
 
 # a GDS without the cell of its name
 cp "$slices/asdly.gds" "$work/asother.gds"
 check other --tap astap "$work/other" "$slices/astap.gds" "$work/asother.gds"
-if ((status == 0)); then
-  report "GDS without its cell" "accepted"
-elif ((status != 2)); then
-  report "GDS without its cell" "expected status 2, got $status: $output"
-elif [[ $output != *"$work/asother.gds: holds no cell asother"* ]]; then
-  report "GDS without its cell" "unexpected message: $output"
-else
-  report "GDS without its cell" ok
-fi
+expect_unrunnable "GDS without its cell" "$work/asother.gds: holds no cell asother"
 
 # a report cut short, and one without its items
 report_file=$work/rows/main.lyrdb
@@ -117,26 +115,10 @@ if [[ ! -s $report_file ]]; then
 else
   head -c $(($(stat -c %s "$report_file") / 2)) "$report_file" >"$work/cut.lyrdb"
   check cut --read-report "$work/cut.lyrdb"
-  if ((status == 0)); then
-    report "truncated report" "accepted"
-  elif ((status != 2)); then
-    report "truncated report" "expected status 2, got $status: $output"
-  elif [[ $output != *"$work/cut.lyrdb: cannot parse"* ]]; then
-    report "truncated report" "unexpected message: $output"
-  else
-    report "truncated report" ok
-  fi
+  expect_unrunnable "truncated report" "$work/cut.lyrdb: cannot parse"
   grep -v -e '<items>' -e '</items>' "$report_file" >"$work/itemless.lyrdb"
   check itemless --read-report "$work/itemless.lyrdb"
-  if ((status == 0)); then
-    report "report without items" "accepted"
-  elif ((status != 2)); then
-    report "report without items" "expected status 2, got $status: $output"
-  elif [[ $output != *"$work/itemless.lyrdb: the report has no"* ]]; then
-    report "report without items" "unexpected message: $output"
-  else
-    report "report without items" ok
-  fi
+  expect_unrunnable "report without items" "$work/itemless.lyrdb: the report has no"
 fi
 
 exit $((failures > 0))
