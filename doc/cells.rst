@@ -192,7 +192,10 @@ that every P+ Activ in an NWell lies within LU.a (20 µm) of an nSD-NWell tie.
 not allow.
 
 A row of slices may share its rail lines with a row of kit cells, whose tap
-strips and implants meet only the slices' rails, implant bands and well. Kit
+strips and implants meet only the slices' rails, implant bands and well.
+``tests/kit_rows.sh`` shows it. It places each slice, between two astap and
+beside its mirror image, between two full rows of kit cells on their own
+lattice, in both orientations, and runs the kit's DRC decks on them. Kit
 cells do not belong in a row of slices. On the 0.5 µm site two kit cells in
 neighbouring rows stand at offsets off their 0.48 µm lattice, and their own
 rail contacts and strips then break CntB.a1, CntB.b and Act.b against each

@@ -210,9 +210,10 @@ circuits.
      - critical
      - No one-track gap, and asdcap in two and three tracks fills every gap
        before detailed routing.
-     - signoff's routed check on the OpenROAD block, whose flow places with
-       ``-disallow_one_site_gaps`` and fills with asdcap2 and asdcap3 before
-       routing (``flow/block.tcl``).
+     - signoff's routed check on the OpenROAD block. Its flow
+       (``flow/block.tcl``) leaves no one-site gap, which ``check_placement``
+       confirms, fills every gap with asdcap2 and asdcap3 before routing, and
+       stops on a row that is not covered from end to end.
    * - 16
      - With CLK rising at 0, 4 and 8 ns, EN rising at 1.9 ns gives VALID 6.1
        ns later and EN at 2.1 ns gives it 9.9 ns later. Valid one cycle after
