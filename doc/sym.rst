@@ -633,4 +633,4 @@ checked is one the compiler tests the slice against and reports by name.
    * - pSD_i
      - The pmos top below ``psd_top``.
    * - pSD_j
-     - The nmos bottom above the tap strip's pSD.
+     - The nmos bottom above the pSD band along the VSS rail.
