@@ -129,10 +129,12 @@ Stream
 Results
 -------
 
-The figures below come from one run of ``make block`` on 2026-12-19, on a
-machine where ``nproc`` gave 8, with OpenROAD 26Q2 and KLayout 0.30.8. The
-flow is deterministic, and a second run gave the same DEF. The wall time
-covers both steps.
+The figures below come from runs of ``make block`` on 2026-12-19 with
+OpenROAD 26Q2 and KLayout 0.30.8. The flow is deterministic, and a second run
+gave the same DEF. The wall time covers both steps and is the one that
+``summary.txt`` reports. On a machine where ``nproc`` gave 8 it was 2 s on an
+idle machine and 12 s while other jobs ran, and in the CI run on a clean
+clone, held to two cores, it was also 2 s.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +157,8 @@ covers both steps.
      - 39
    * - Signal wire length
      - 688.6 µm
-   * - Wall time
-     - 12 s
+   * - Wall time, idle machine
+     - 2 s
 
 Every row holds an astap at each end, and no two astap in a row stand more
 than 26 µm apart. The detailed router finished with no violation.
