@@ -45,36 +45,28 @@ Template make_template(const spec::Spec& spec, const geom::Rules& rules) {
     nm(spec.slice.pad_pitch, "pad_pitch");
 
     // rule names in spec.toml must be the kit's, and a spacing no less than its rule
-    try {
-        rules.nm(s.driver_well_keepout_rule);
-    } catch (const Error& e) {
-        throw Error(spec.path, spec::line(spec, "template.driver_well_keepout_rule"), e.what());
-    }
-    int ring_rule = 0;
-    try {
-        ring_rule = static_cast<int>(rules.nm(s.guard_ring_space_rule));
-    } catch (const Error& e) {
-        throw Error(spec.path, spec::line(spec, "template.guard_ring_space_rule"), e.what());
-    }
+    const auto rule = [&](const std::string& name, const std::string& key) {
+        try {
+            return rules.nm(name);
+        } catch (const Error& e) {
+            throw Error(spec.path, spec::line(spec, "template." + key), e.what());
+        }
+    };
+    rule(s.driver_well_keepout_rule, "driver_well_keepout_rule");
+    const int ring_rule = static_cast<int>(rule(s.guard_ring_space_rule, "guard_ring_space_rule"));
     if (nm(s.guard_ring_space, "guard_ring_space") < ring_rule) {
         throw Error(spec.path, spec::line(spec, "template.guard_ring_space"),
                     "template.guard_ring_space is below the kit's " + s.guard_ring_space_rule);
     }
     // the farthest P+ Activ lies half the tap distance along the row, or the row end's distance, and
     // at most a slice height across it from a tie
-    double tap_rule = 0;
-    try {
-        tap_rule = static_cast<double>(rules.nm(s.tap_rule));
-    } catch (const Error& e) {
-        throw Error(spec.path, spec::line(spec, "template.tap_rule"), e.what());
-    }
-    if (std::hypot(t.tap_distance / 2.0, t.height) > tap_rule) {
-        throw Error(spec.path, spec::line(spec, "template.tap_distance"),
-                    "template.tap_distance leaves P+ Activ farther than the kit's " + s.tap_rule + " from a tie");
-    }
-    if (std::hypot(static_cast<double>(t.tap_row_end), t.height) > tap_rule) {
-        throw Error(spec.path, spec::line(spec, "template.tap_row_end"),
-                    "template.tap_row_end leaves P+ Activ farther than the kit's " + s.tap_rule + " from a tie");
+    const double tap_rule = static_cast<double>(rule(s.tap_rule, "tap_rule"));
+    for (const auto& [key, along] : {std::pair<std::string, double>{"tap_distance", t.tap_distance / 2.0},
+                                     std::pair<std::string, double>{"tap_row_end", t.tap_row_end}}) {
+        if (std::hypot(along, t.height) > tap_rule) {
+            throw Error(spec.path, spec::line(spec, "template." + key),
+                        "template." + key + " leaves P+ Activ farther than the kit's " + s.tap_rule + " from a tie");
+        }
     }
     if (t.tap_half * 2 < rules.nm("Act_a")) {
         throw Error(spec.path, spec::line(spec, "template.tap_half_height"), "tap strip narrower than the kit's Act_a");
@@ -200,6 +192,21 @@ private:
         return all;
     }
 
+    // as many contacts as fit in a span at the contact pitch, centred in it on the grid
+    struct ContactRow {
+        int count = 0;
+        int start = 0;
+        int used = 0;
+    };
+
+    ContactRow contact_row(int low, int span) const {
+        ContactRow row;
+        row.count = (span - contact_) / (contact_ + contact_space_) + 1;
+        row.used = row.count * contact_ + (row.count - 1) * contact_space_;
+        row.start = low + (span - row.used) / 2 / grid_ * grid_;
+        return row;
+    }
+
     void draw(const std::string& layer, const Rect& r) { geom::add(out_.layers[layer], r); }
 
     void draw(const std::string& layer, const std::string& net, const Rect& r) {
@@ -268,9 +275,7 @@ private:
         const int low = edge + active_enclosure_;
         const int span = w - 2 * low;
         if (span < contact_) fail(t.line, "the slice is too narrow for a tap contact");
-        const int count = (span - contact_) / (contact_ + contact_space_) + 1;
-        const int used = count * contact_ + (count - 1) * contact_space_;
-        const int start = low + (span - used) / 2 / grid_ * grid_;
+        const auto [count, start, used] = contact_row(low, span);
         for (int k = 0; k < count; ++k) {
             const int x = start + k * (contact_ + contact_space_);
             draw("Cont.drawing", t.net, geom::rect(x, y - contact_ / 2, x + contact_, y + contact_ / 2));
@@ -447,9 +452,7 @@ private:
                 high -= active_enclosure_;
                 const int span = high - low;
                 if (span < contact_) fail(row.line, "diffusion at column " + std::to_string(column) + " is too narrow for a contact");
-                const int count = (span - contact_) / (contact_ + contact_space_) + 1;
-                const int used = count * contact_ + (count - 1) * contact_space_;
-                const int start = low + (span - used) / 2 / grid_ * grid_;
+                const auto [count, start, used] = contact_row(low, span);
                 const std::string& net = row.diffusions[i];
                 const int x = x_[column];
                 for (int k = 0; k < count; ++k) {
