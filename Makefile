@@ -10,16 +10,18 @@ PACKAGES := cmake g++ make pkgconf rsync libboost-dev libtomlplusplus-dev nlohma
 
 SLICES := $(foreach c,$(CELLS),$(BUILD)/slices/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),$(BUILD)/schematics/$(c).spice)
+EXTRACTED := $(BUILD)/extracted/cells.done
+LIBERTY := $(BUILD)/lib/aslew_typ.lib $(BUILD)/lib/aslew_slow.lib
 
 BLOCK := $(BUILD)/block
 PYTHON_EXE ?= python3
 
 SHELL := /bin/bash
 
-.PHONY: all setup packages program slices schematics block test unit signoff clean
+.PHONY: all setup packages program slices schematics extracted lib views block benches test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: slices schematics block
+all: slices schematics lib block
 
 packages:
 	@echo $(PACKAGES)
@@ -51,16 +53,50 @@ schematics: $(NETLISTS)
 $(BUILD)/schematics/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh
 	bash schematics/netlist.sh $* $(@D)
 
+# signoff extract writes the flat netlists that the characterisation and signoff's arcs both simulate
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(SLICES) $(NETLISTS) signoff/aslew.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/aslew.toml $(CELLS)
+	@touch $@
+
+# typ writes the Verilog models too; slow waits for it, so that each run has every core
+lib: $(LIBERTY)
+
+$(BUILD)/lib/aslew_typ.lib: $(EXTRACTED) cells/char.toml signoff/aslew.limits.toml program
+	@mkdir -p $(@D)
+	@SECONDS=0; $(ASLEW) char --corner typ -o $@ --verilog $(BUILD)/verilog && \
+	echo "aslew char --corner typ: $$SECONDS s, $$(nproc) processors"
+
+$(BUILD)/lib/aslew_slow.lib: $(EXTRACTED) cells/char.toml signoff/aslew.limits.toml program | $(BUILD)/lib/aslew_typ.lib
+	@mkdir -p $(@D)
+	@SECONDS=0; $(ASLEW) char --corner slow -o $@ && \
+	echo "aslew char --corner slow: $$SECONDS s, $$(nproc) processors"
+
+# copies the built views into the committed folders, which signoff's rebuilt check compares
+views: lib slices
+	@mkdir -p lib lef verilog
+	cp $(LIBERTY) lib/
+	cp $(BUILD)/verilog/*.v verilog/
+	cp $(foreach c,$(CELLS),$(BUILD)/slices/$(c).lef) $(BUILD)/slices/aslew_slice.lef lef/
+
 # the routed block of the row slices; the summary ends with the flow's wall time
-block: slices
+block: slices lib
 	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)
 	@SECONDS=0; \
-	SPEC=spec.toml SLICES=$(BUILD)/slices NETLIST=structures/block.v RUN=$(BLOCK) THREADS=$(JOBS) \
+	SPEC=spec.toml SLICES=$(BUILD)/slices LIBERTY=$(BUILD)/lib/aslew_typ.lib NETLIST=structures/block.v RUN=$(BLOCK) THREADS=$(JOBS) \
 	  openroad -exit -no_init -log $(BLOCK)/flow.log flow/block.tcl > /dev/null \
 	  || { tail -n 20 $(BLOCK)/flow.log; exit 1; }; \
 	$(PYTHON_EXE) flow/block_gds.py --def $(BLOCK)/6_final.def --slices $(BUILD)/slices --out $(BLOCK)/6_final.gds && \
 	echo "flow wall time: $$SECONDS s" >> $(BLOCK)/summary.txt
 	@cat $(BLOCK)/summary.txt
+
+# the stage delay bench loads each tap with the kit's flop until asdff is drawn
+benches: extracted
+	signoff extract signoff/aslew.toml sg13g2_dfrbp_1 sg13g2_nor2b_1 sg13g2_dlygate4sd1_1
+	for corner in typ slow fast; do $(PYTHON_EXE) benches/bench.py stage --corner $$corner || exit 1; done
+	for corner in typ slow; do $(PYTHON_EXE) benches/bench.py compare --corner $$corner || exit 1; done
 
 test: unit signoff
 

@@ -144,6 +144,65 @@ devices of their first, two-pitch drawing. Only their placement and wiring
 changed, so the stage delay is unchanged to first order, and the
 characterisation measures it.
 
+Stage delay
+-----------
+
+The stage delay bench is a line of seven extracted asdly. Stage 0 takes an
+ideal ramp of 100 ps from rail to rail and only gives stage 1 a realistic
+edge. Stages 1 to 6 each drive the next stage's A from Y. Every T carries the
+D input of an extracted ``sg13g2_dfrbp_1``, held quiet with CLK at VSS and
+RESET_B at VDD, in place of the tap flop asdff, which is not drawn yet. The
+figures belong to stages 3 and 4, which have line stages on both sides.
+
+A delay runs from 50 % of A to 50 % of Y, and rise and fall name the edge of
+Y. Each is the mean of stages 3 and 4. The mean stage delay is half the sum
+of rise and fall. The code is the 2.0 ns high phase of CLK divided by the
+mean stage delay, rounded down. Each row comes from
+``python3 benches/bench.py stage --corner`` with the corner of its first
+column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models, supply, temperature
+     - Rise (ps)
+     - Fall (ps)
+     - Mean (ps)
+     - Code
+   * - typ
+     - mos_tt, 1.20 V, 25 °C
+     - 201.1
+     - 190.2
+     - 195.6
+     - 10
+   * - slow
+     - mos_ss, 1.08 V, 125 °C
+     - 316.2
+     - 300.3
+     - 308.3
+     - 6
+   * - fast
+     - mos_ff, 1.32 V, -40 °C
+     - 134.7
+     - 130.1
+     - 132.4
+     - 15
+
+At typ the mean stage delay meets the architecture's target of about 200 ps,
+and the codes of all three corners lie within its range of 2 to 18. The
+line's own edge at the input of stage 4 takes 172 ps rising and 181 ps
+falling from 20 % to 80 % at typ. Once asdff is drawn, its D input replaces
+the kit flop's as the load on T, and the bench has to run again.
+
+The runner writes the deck, the ngspice log and ``report.txt`` to
+``build/benches/stage-<corner>``. A run takes about 110 s of wall time on one
+thread. The runner fails and names the deck when ngspice exits with an error,
+a measure fails or a value is missing. Both benches read the extracted
+netlists in ``build/extracted``, which
+``signoff extract signoff/aslew.toml asdly asswd sg13g2_dfrbp_1 sg13g2_nor2b_1 sg13g2_dlygate4sd1_1``
+writes.
+
 Area against the kit
 --------------------
 
@@ -175,6 +234,227 @@ nearest cell with its width rounded up to a whole track. The figures come from
 asswd holds 0.46 µm of free Activ room in its five tracks, but four tracks
 would leave it 0.04 µm short, so it ends at the kit's width rounded up. asdly
 fits six tracks, two fewer than its limit allows.
+
+Comparison with the kit
+-----------------------
+
+The comparison bench simulates extracted asswd against the kit's
+``sg13g2_nor2b_1`` and extracted asdly against the kit's delay gate
+``sg13g2_dlygate4sd1_1``, all in one ngspice run per corner. One ideal ramp of
+60 ps from 20 % to 80 % drives the input under test of every cell, and the
+other input of a two-input cell sits at the level that lets the edge through.
+Every output under test carries 4 fF, so asdly carries 4 fF on both Y and T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - aslew arc
+     - Kit arc
+     - Inputs held
+   * - asswd A to S
+     - sg13g2_nor2b_1 B_N to Y
+     - asswd B and the kit's A at VSS
+   * - asswd B to S
+     - sg13g2_nor2b_1 A to Y
+     - asswd A and the kit's B_N at VDD
+   * - asdly A to T
+     - sg13g2_dlygate4sd1_1 A to X
+     - none
+   * - asdly A to Y
+     - none
+     - none
+
+A delay runs from 50 % of the input to 50 % of the output, and rise and fall
+name the edge of the output. Ratios are aslew over kit. Each row comes from
+``python3 benches/bench.py compare --corner`` with the corner of its second
+column, and the corners are those of the stage delay bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Corner
+     - Rise, aslew (ps)
+     - Rise, kit (ps)
+     - Rise ratio
+     - Fall, aslew (ps)
+     - Fall, kit (ps)
+     - Fall ratio
+   * - asswd A to S
+     - typ
+     - 111.0
+     - 101.7
+     - 1.09
+     - 88.7
+     - 79.6
+     - 1.12
+   * - asswd A to S
+     - slow
+     - 165.5
+     - 148.9
+     - 1.11
+     - 129.0
+     - 113.5
+     - 1.14
+   * - asswd B to S
+     - typ
+     - 68.4
+     - 66.9
+     - 1.02
+     - 51.7
+     - 44.5
+     - 1.16
+   * - asswd B to S
+     - slow
+     - 96.9
+     - 94.5
+     - 1.03
+     - 69.5
+     - 58.0
+     - 1.20
+   * - asdly A to T
+     - typ
+     - 242.2
+     - 141.1
+     - 1.72
+     - 251.6
+     - 161.8
+     - 1.56
+   * - asdly A to T
+     - slow
+     - 384.4
+     - 216.4
+     - 1.78
+     - 381.2
+     - 248.4
+     - 1.53
+   * - asdly A to Y
+     - typ
+     - 146.9
+     -
+     -
+     - 143.0
+     -
+     -
+   * - asdly A to Y
+     - slow
+     - 209.0
+     -
+     -
+     - 217.0
+     -
+     -
+
+Each cell has its own supply. The energy of an output edge is the integral of
+that supply's voltage times its current over the 4 ns window that begins
+50 ps before the input ramp and holds the whole edge. It leaves out the
+charge that the ramp delivers to the cell's input. asdly's Y and T switch in
+the same window, so its energy covers both and is named by the edge of T. The
+supplies' quiescent currents stay below 1 nA in both runs and add less than
+0.01 fJ to a window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Corner
+     - Rise, aslew (fJ)
+     - Rise, kit (fJ)
+     - Rise ratio
+     - Fall, aslew (fJ)
+     - Fall, kit (fJ)
+     - Fall ratio
+   * - asswd A to S
+     - typ
+     - 10.27
+     - 11.56
+     - 0.89
+     - 5.87
+     - 7.67
+     - 0.77
+   * - asswd A to S
+     - slow
+     - 8.32
+     - 9.40
+     - 0.88
+     - 4.84
+     - 6.27
+     - 0.77
+   * - asswd B to S
+     - typ
+     - 9.63
+     - 10.49
+     - 0.92
+     - -0.50
+     - -0.47
+     -
+   * - asswd B to S
+     - slow
+     - 7.81
+     - 8.51
+     - 0.92
+     - -0.26
+     - -0.22
+     -
+   * - asdly A to T
+     - typ
+     - 20.43
+     - 16.92
+     - 1.21
+     - 18.87
+     - 13.94
+     - 1.35
+   * - asdly A to T
+     - slow
+     - 15.93
+     - 13.79
+     - 1.16
+     - 14.83
+     - 11.31
+     - 1.31
+
+A falling output of the B arc takes no charge from VDD in either cell, and
+the rising input pushes charge back into VDD through its capacitance to the
+supply. Its energy is therefore negative, and the pair has no ratio.
+
+The area here is the LEF width times the row height of 3.78 µm. It is
+smaller than signoff's drawn bounding box in "Area against the kit", which
+includes the wells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (µm)
+     - Area (µm²)
+     - Kit cell
+     - Kit width (µm)
+     - Kit area (µm²)
+     - Ratio
+   * - asswd
+     - 2.50
+     - 9.450
+     - sg13g2_nor2b_1
+     - 2.40
+     - 9.072
+     - 1.04
+   * - asdly
+     - 3.00
+     - 11.340
+     - sg13g2_dlygate4sd1_1
+     - 3.84
+     - 14.515
+     - 0.78
+
+asswd comes close to sg13g2_nor2b_1 in delay and draws less energy per edge
+in a slightly wider cell. asdly is slower than the kit's delay gate on the
+same function and draws more energy, because its delay comes from the load
+capacitor on Y, which takes charge from VDD on both edges of Y, but it is
+the narrower cell.
+
+The runner writes the deck, the ngspice log and ``report.txt`` to
+``build/benches/compare-<corner>``, and a run takes about 10 s of wall time
+on one thread.
 
 Taps
 ----

@@ -1,4 +1,4 @@
-foreach name {SPEC SLICES NETLIST RUN THREADS} {
+foreach name {SPEC SLICES LIBERTY NETLIST RUN THREADS} {
   if {![info exists ::env($name)]} {
     error "flow/block.tcl needs the environment variable $name"
   }
@@ -45,6 +45,7 @@ foreach lef [lsort [glob $slices/*.lef]] {
     read_lef $lef
   }
 }
+read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design block
 

@@ -1,0 +1,201 @@
+Characterisation
+================
+
+``aslew char`` gives the slices their timing and power views. It simulates
+the flat netlists that ``signoff extract signoff/aslew.toml`` writes to
+``build/extracted``, because signoff's arcs check simulates the same
+netlists, and writes one Liberty file per corner. At typ it also writes the
+Verilog models, whose specify delays it takes from the Liberty tables it has
+just written.
+
+Usage
+-----
+
+``make lib`` extracts the cells and runs both corners. ``make views`` then
+copies the Liberty files, the Verilog models and the LEF abstracts into the
+committed folders ``lib``, ``verilog`` and ``lef``. signoff's rebuilt check
+compares ``lib`` and ``lef`` with what CI builds again.
+
+.. code-block:: sh
+
+   aslew char --corner typ -o build/lib/aslew_typ.lib --verilog build/verilog
+   aslew char --corner slow -o build/lib/aslew_slow.lib
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--corner``
+     - none
+     - a ``[[corner]]`` of the limits file, which gives the process, supply and temperature
+   * - ``-o``, ``--liberty``
+     - none
+     - the Liberty file to write
+   * - ``--verilog``
+     - none
+     - a folder for the Verilog models; without it none are written
+   * - ``--cells``
+     - ``cells/char.toml``
+     - thresholds, grid, reference point and cell functions
+   * - ``--limits``
+     - ``signoff/aslew.limits.toml``
+     - the locked limits with the corners
+   * - ``--extracted``
+     - ``build/extracted``
+     - the folder of ``CELL.spice``
+   * - ``--lef``
+     - ``build/slices``
+     - the folder of ``CELL.lef``, whose size gives the area
+   * - ``--runs``
+     - ``build/char``
+     - one folder per ngspice run below ``CORNER/CELL``
+   * - ``-j``, ``--jobs``
+     - the processors, as ``nproc`` counts them
+     - ngspice runs at a time, each with one thread
+
+The corner names the kit's ngspice section ``mos_tt`` or ``mos_ss`` of
+``cornerMOSlv.lib``. The extraction holds capacitance only, so the corners'
+``res`` and ``cap`` settings do not change the netlist.
+
+Method
+------
+
+Every input edge is a straight ramp from rail to rail. Its 20 % to 80 % time
+is the table's input transition. Delays run from 50 % of the input to 50 %
+of the output, and output transitions are 20 % to 80 % times, not
+extrapolated. The Liberty header states the same.
+
+For each arc, side state and input transition, one ngspice run steps through
+every load of the grid. The input rises, and falls one window later. Each
+edge's window is long enough for the output to end within 1 % of its rail,
+which the run checks. A point whose output has not settled fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - delay, transition
+     - as above, for the output's rising and falling edge
+   * - pin capacitance
+     - the charge that the input source delivers over one swing, divided by the supply, at the reference point
+   * - internal energy
+     - the energy drawn from VDD over an edge's window, less the leakage over that window and, for a rising output, less the load's C V²
+   * - leakage
+     - the power drawn from VDD at DC in each input state; the cell's figure is the mean
+
+An arc's side states are the levels of the other inputs that let its input
+through to the output. Where an arc has more than one, each table entry and
+each pin capacitance takes the greatest value over them, figure by figure.
+An arc that is positive in one side state and negative in another is refused,
+since no cell needs one yet.
+
+The grid is eight input transitions from 10 ps to 1.28 ns and eight loads
+from 0.5 fF to 64 fF, each twice the one before. The reference point of the
+Verilog delays and the pin capacitances is 40 ps and 4 fF. astap, asdcap2
+and asdcap3 have no signal pins, so their entries hold area and leakage
+only, with ``dont_use``.
+
+Every value that a run prints is read strictly. A line that is not a number,
+a missing value, a duplicate, or any ngspice line that reports an error or a
+failed measure stops the characterisation, and no Liberty file is written.
+
+Results
+-------
+
+These figures are from ``lib/aslew_typ.lib`` and ``lib/aslew_slow.lib`` as
+``make lib`` wrote them, at the reference point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - typ rise (ps)
+     - typ fall (ps)
+     - slow rise (ps)
+     - slow fall (ps)
+   * - asdly A to Y
+     - 138.3
+     - 134.2
+     - 199.9
+     - 208.0
+   * - asdly A to T
+     - 203.3
+     - 212.3
+     - 322.4
+     - 321.4
+   * - asswd A to S
+     - 102.3
+     - 80.2
+     - 156.6
+     - 120.1
+   * - asswd B to S
+     - 61.3
+     - 42.8
+     - 89.8
+     - 60.4
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - typ capacitance (fF)
+     - slow capacitance (fF)
+     - typ leakage (pW)
+     - slow leakage (pW)
+   * - asdly
+     - A
+     - 2.10
+     - 2.04
+     - 284
+     - 347
+   * - asswd
+     - A
+     - 2.03
+     - 1.98
+     - 74
+     - 478
+   * - asswd
+     - B
+     - 2.85
+     - 2.76
+     -
+     -
+
+asdly's leakage hardly rises at slow because most of it is gate current
+through its long load devices, which falls with the lower supply.
+
+With all eight processors of the development machine, each corner takes
+13 s of wall time for 37 ngspice runs. CI's two processors take the time
+that its log prints after ``aslew char``.
+
+Checks
+------
+
+signoff's liberty and arcs checks simulate the tables, pin capacitances,
+leakage and energy again at both corners. Two hand checks and the unit tests
+run under ctest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it compares
+   * - ``char_input_capacitance``
+     - asdly's capacitance on A against the gate area on A times the kit's oxide capacitance per area, plus the extracted wiring on A; the Liberty value must lie within 0.7 to 1.4 of it
+   * - ``char_delay_plain``
+     - asdly's A to Y delays and transitions at 1.28 ns and 0.5 fF against a plain ngspice deck written apart from the characteriser, within 3 % or 2 ps, where rise and fall differ by more than that
+   * - unit tests
+     - the result parser on a garbled, a missing and a failed measure and an unsettled output, the worst side state in both orders, the settings and the Verilog writer
+
+The hand value of the capacitance is 2.53 fF against 2.10 fF in the Liberty.
+It counts the channel at its strong-inversion capacitance and leaves out the
+overlap, which the kit's models give as a length and not per width.
+
+The stage delay in "Stage delay" of the cells page agrees with the asdly A to
+Y table. Interpolated at the line's own transitions and at the next stage's
+2.1 fF, the table gives 190 ps rising and 183 ps falling, 5 % and 4 % below
+the bench, which also loads T with a flop's input.

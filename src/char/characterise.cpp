@@ -1,0 +1,231 @@
+#include "char/characterise.hpp"
+
+#include "char/deck.hpp"
+#include "char/runner.hpp"
+#include "util/atomic_file.hpp"
+#include "util/error.hpp"
+
+#include <algorithm>
+#include <filesystem>
+#include <iostream>
+
+namespace aslew::chr {
+
+namespace {
+
+struct Planned {
+    size_t cell = 0;
+    size_t arc = 0;    // into CellModel::arcs
+    size_t state = 0;  // side state of that arc
+    size_t slew = 0;
+    size_t job = 0;
+    Transient transient;
+};
+
+std::string state_name(const std::map<std::string, bool>& side) {
+    std::string name;
+    for (const auto& [pin, level] : side) name += "_" + pin + (level ? "1" : "0");
+    return name;
+}
+
+std::string when(const std::map<std::string, bool>& state) {
+    std::string text;
+    for (const auto& [pin, level] : state) text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
+    return text;
+}
+
+Table empty_table(const Settings& s) {
+    return Table(s.slews_ns.size(), std::vector<double>(s.loads_pf.size(), 0.0));
+}
+
+}
+
+Library characterise(const Request& request) {
+    namespace fs = std::filesystem;
+    Library library;
+    library.settings = load_settings(request.settings);
+    library.corner = load_corner(request.limits, request.corner);
+    library.name = "aslew_" + library.corner.name;
+    library.command = request.command;
+    const Settings& s = library.settings;
+    const std::string base = request.runs + "/" + library.corner.name;
+    fs::remove_all(base);
+
+    std::vector<Job> jobs;
+    std::vector<Planned> planned;
+    std::vector<std::vector<std::vector<Arc>>> side_states(s.cells.size());  // [cell][arc] -> states
+    std::vector<std::vector<std::map<std::string, bool>>> leakage_states(s.cells.size());
+    std::vector<size_t> leakage_job(s.cells.size());
+
+    for (size_t c = 0; c < s.cells.size(); ++c) {
+        const Cell& cell = s.cells[c];
+        const std::string netlist = fs::absolute(request.extracted + "/" + cell.name + ".spice").string();
+        const std::vector<std::string> ports = subckt_ports(netlist, cell.name);
+        CellModel model;
+        model.name = cell.name;
+        model.kind = cell.kind;
+        const auto [width, height] = lef_size(request.lef + "/" + cell.name + ".lef", cell.name);
+        model.area = width * height;
+        for (const std::string& p : ports) {
+            if (p == "VDD" || p == "VSS") continue;
+            bool known = std::find(cell.inputs.begin(), cell.inputs.end(), p) != cell.inputs.end();
+            for (const Output& o : cell.outputs) known = known || o.pin == p;
+            if (!known) throw Error(s.path, cell.line, "cell " + cell.name + ": port " + p + " of " + netlist + " is not listed");
+            model.ports.push_back(p);
+        }
+        for (const std::string& p : cell.inputs) {
+            if (std::find(ports.begin(), ports.end(), p) == ports.end()) {
+                throw Error(s.path, cell.line, "cell " + cell.name + ": " + netlist + " has no port " + p);
+            }
+            PinModel pin;
+            pin.name = p;
+            model.pins.push_back(pin);
+        }
+        for (const Output& o : cell.outputs) {
+            if (std::find(ports.begin(), ports.end(), o.pin) == ports.end()) {
+                throw Error(s.path, cell.line, "cell " + cell.name + ": " + netlist + " has no port " + o.pin);
+            }
+            PinModel pin;
+            pin.name = o.pin;
+            pin.input = false;
+            pin.function = o.function.liberty();
+            pin.verilog = o.function.verilog();
+            model.pins.push_back(pin);
+        }
+
+        side_states[c].clear();
+        for (const Output& o : cell.outputs) {
+            for (const std::string& input : cell.inputs) {
+                std::vector<Arc> states = arcs(cell, o, input);
+                if (states.empty()) continue;
+                for (const Arc& a : states) {
+                    if (a.positive != states.front().positive) {
+                        throw Error(s.path, cell.line, "cell " + cell.name + ": the arc from " + input + " to " + o.pin +
+                                                           " is not unate, which aslew char does not handle yet");
+                    }
+                }
+                ArcTables tables;
+                tables.input = input;
+                tables.output = o.pin;
+                tables.positive = states.front().positive;
+                const size_t arc_index = model.arcs.size();
+                model.arcs.push_back(tables);
+                side_states[c].push_back(states);
+                for (size_t st = 0; st < states.size(); ++st) {
+                    for (size_t i = 0; i < s.slews_ns.size(); ++i) {
+                        Planned p;
+                        p.cell = c;
+                        p.arc = arc_index;
+                        p.state = st;
+                        p.slew = i;
+                        Transient& t = p.transient;
+                        t.netlist = netlist;
+                        t.ports = ports;
+                        t.cell = cell.name;
+                        t.arc = states[st];
+                        t.slew_ns = s.slews_ns[i];
+                        t.loads_pf = s.loads_pf;
+                        t.title = "aslew char: " + cell.name + " " + input + " to " + o.pin + state_name(t.arc.side) +
+                                  ", input transition " + std::to_string(t.slew_ns) + " ns, " + library.corner.name;
+                        const std::string folder = base + "/" + cell.name + "/" + o.pin + "_from_" + input +
+                                                   state_name(t.arc.side) + "_slew" + std::to_string(i);
+                        p.job = jobs.size();
+                        jobs.push_back({folder, transient_deck(s, library.corner, t)});
+                        planned.push_back(std::move(p));
+                    }
+                }
+            }
+        }
+
+        // leakage in every input state
+        std::vector<std::map<std::string, bool>> states;
+        for (unsigned v = 0; v < (1u << cell.inputs.size()); ++v) {
+            std::map<std::string, bool> state;
+            for (size_t k = 0; k < cell.inputs.size(); ++k) state[cell.inputs[k]] = (v >> k) & 1u;
+            states.push_back(state);
+        }
+        leakage_states[c] = states;
+        leakage_job[c] = jobs.size();
+        jobs.push_back({base + "/" + cell.name + "/leakage", leakage_deck(library.corner, netlist, ports, cell.name, states)});
+        library.cells.push_back(std::move(model));
+    }
+
+    std::cerr << "aslew char: " << jobs.size() << " ngspice runs at " << library.corner.name << ", " << request.jobs
+              << " at a time\n";
+    const std::vector<Outcome> outcomes = run_all(jobs, request.jobs);
+
+    // tables: the slowest side state at each point, each figure on its own
+    for (CellModel& model : library.cells) {
+        for (ArcTables& a : model.arcs) {
+            for (Table* t : {&a.cell_rise, &a.cell_fall, &a.rise_transition, &a.fall_transition, &a.rise_power, &a.fall_power}) {
+                *t = empty_table(s);
+            }
+        }
+    }
+    std::map<std::tuple<size_t, size_t, size_t, size_t>, std::vector<Point>> gathered;  // cell, arc, slew, load
+    std::vector<std::map<std::map<std::string, bool>, double>> leakage(library.cells.size());
+    for (size_t c = 0; c < library.cells.size(); ++c) {
+        const Outcome& leak = outcomes[leakage_job[c]];
+        const std::vector<double> powers = parse_leakage(leak.log, leak.log_path, library.corner, leakage_states[c].size());
+        for (size_t k = 0; k < powers.size(); ++k) {
+            library.cells[c].leakage.push_back({when(leakage_states[c][k]), powers[k]});
+            leakage[c][leakage_states[c][k]] = powers[k];
+        }
+    }
+    for (const Planned& p : planned) {
+        const std::vector<Point> points = parse_transient(outcomes[p.job].log, outcomes[p.job].log_path, s, library.corner, p.transient);
+        // leakage over an edge's window: the mean of the states before and after it, in pW
+        std::map<std::string, bool> low = p.transient.arc.side, high = p.transient.arc.side;
+        low[p.transient.arc.input] = false;
+        high[p.transient.arc.input] = true;
+        const double static_power = (leakage[p.cell].at(low) + leakage[p.cell].at(high)) / 2;
+        for (size_t j = 0; j < points.size(); ++j) {
+            Point pt = points[j];
+            // pW times ns is 1e-9 pJ
+            pt.energy_rise -= static_power * pt.window_ns * 1e-9;
+            pt.energy_fall -= static_power * pt.window_ns * 1e-9;
+            gathered[{p.cell, p.arc, p.slew, j}].push_back(pt);
+        }
+    }
+    const size_t reference_slew = index_of(s.slews_ns, s.reference_slew_ns);
+    const size_t reference_load = index_of(s.loads_pf, s.reference_load_pf);
+    std::map<std::pair<size_t, std::string>, std::vector<Point>> at_reference;  // cell, input
+    for (const auto& [key, states] : gathered) {
+        const auto [c, a, i, j] = key;
+        ArcTables& arc = library.cells[c].arcs[a];
+        const Point worst = worst_of(states);
+        arc.cell_rise[i][j] = worst.delay_rise;
+        arc.cell_fall[i][j] = worst.delay_fall;
+        arc.rise_transition[i][j] = worst.transition_rise;
+        arc.fall_transition[i][j] = worst.transition_fall;
+        arc.rise_power[i][j] = worst.energy_rise;
+        arc.fall_power[i][j] = worst.energy_fall;
+        if (i == reference_slew && j == reference_load) at_reference[{c, arc.input}].push_back(worst);
+    }
+    for (size_t c = 0; c < library.cells.size(); ++c) {
+        CellModel& model = library.cells[c];
+        for (PinModel& pin : model.pins) {
+            if (!pin.input) continue;
+            const auto found = at_reference.find({c, pin.name});
+            if (found == at_reference.end()) {
+                throw Error(s.path, s.cells[c].line, "cell " + model.name + ": input " + pin.name + " reaches no output");
+            }
+            const Point worst = worst_of(found->second);
+            pin.rise_capacitance = worst.input_rise_pf;
+            pin.fall_capacitance = worst.input_fall_pf;
+        }
+    }
+
+    fs::create_directories(fs::path(request.liberty).parent_path().empty() ? "." : fs::path(request.liberty).parent_path());
+    write_file_atomically(request.liberty, liberty(library));
+    if (!request.verilog.empty()) {
+        fs::create_directories(request.verilog);
+        for (const CellModel& model : library.cells) {
+            if (model.kind != "logic") continue;
+            write_file_atomically(request.verilog + "/" + model.name + ".v", verilog(library, model));
+        }
+    }
+    return library;
+}
+
+}

@@ -1,0 +1,250 @@
+#include "char/config.hpp"
+
+#include "util/error.hpp"
+
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <cstdio>
+#include <set>
+
+namespace aslew::chr {
+
+namespace {
+
+int line_of(const toml::node& node) { return static_cast<int>(node.source().begin.line); }
+
+std::string format(double value) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.12g", value);
+    return buffer;
+}
+
+toml::table parse(const std::string& path) {
+    try {
+        return toml::parse_file(path);
+    } catch (const toml::parse_error& e) {
+        throw Error(path, static_cast<int>(e.source().begin.line), std::string(e.description()));
+    }
+}
+
+class Table {
+public:
+    Table(const std::string& path, const toml::table& table, std::string name)
+        : path_(path), table_(table), name_(std::move(name)) {}
+
+    const toml::node& get(const std::string& key) {
+        const toml::node* node = table_.get(key);
+        if (!node) throw Error(path_, line_of(table_), "missing key " + key + " in [" + name_ + "]");
+        read_.insert(key);
+        return *node;
+    }
+
+    bool has(const std::string& key) const { return table_.contains(key); }
+
+    double number(const std::string& key, double min, double max) {
+        const toml::node& node = get(key);
+        double value = 0;
+        if (const auto* f = node.as_floating_point()) value = f->get();
+        else if (const auto* i = node.as_integer()) value = static_cast<double>(i->get());
+        else throw Error(path_, line_of(node), name_ + "." + key + " must be a number");
+        if (!(value >= min && value <= max)) {
+            throw Error(path_, line_of(node), name_ + "." + key + " = " + format(value) + " is outside " +
+                                                  format(min) + " to " + format(max));
+        }
+        return value;
+    }
+
+    std::string text(const std::string& key) {
+        const toml::node& node = get(key);
+        const auto* s = node.as_string();
+        if (!s) throw Error(path_, line_of(node), name_ + "." + key + " must be a string");
+        return s->get();
+    }
+
+    // a list of numbers that rises strictly
+    std::vector<double> axis(const std::string& key, double min, double max) {
+        const toml::node& node = get(key);
+        const auto* array = node.as_array();
+        if (!array || array->size() < 2) throw Error(path_, line_of(node), name_ + "." + key + " must list two numbers or more");
+        std::vector<double> values;
+        for (const toml::node& item : *array) {
+            double value = 0;
+            if (const auto* f = item.as_floating_point()) value = f->get();
+            else if (const auto* i = item.as_integer()) value = static_cast<double>(i->get());
+            else throw Error(path_, line_of(item), name_ + "." + key + " holds something that is not a number");
+            if (!(value >= min && value <= max)) {
+                throw Error(path_, line_of(item), name_ + "." + key + " holds " + format(value) + ", outside " +
+                                                      format(min) + " to " + format(max));
+            }
+            if (!values.empty() && value <= values.back()) {
+                throw Error(path_, line_of(item), name_ + "." + key + " must rise strictly");
+            }
+            values.push_back(value);
+        }
+        return values;
+    }
+
+    void refuse_unknown() const {
+        for (auto&& [key, node] : table_) {
+            if (!read_.count(std::string(key.str()))) {
+                throw Error(path_, line_of(node), "unknown key " + std::string(key.str()) + " in [" + name_ + "]");
+            }
+        }
+    }
+
+private:
+    const std::string& path_;
+    const toml::table& table_;
+    std::string name_;
+    std::set<std::string> read_;
+};
+
+const toml::table& sub(const std::string& path, const toml::table& root, const std::string& name) {
+    const toml::node* node = root.get(name);
+    if (!node) throw Error(path, 0, "missing table [" + name + "]");
+    const toml::table* table = node->as_table();
+    if (!table) throw Error(path, line_of(*node), "[" + name + "] must be a table");
+    return *table;
+}
+
+bool on_axis(const std::vector<double>& axis, double value) {
+    for (double a : axis) if (std::abs(a - value) <= 1e-9 * std::max(1.0, std::abs(a))) return true;
+    return false;
+}
+
+bool is_name(const std::string& text) {
+    if (text.empty() || !(std::isalpha(static_cast<unsigned char>(text[0])) || text[0] == '_')) return false;
+    for (char c : text) if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
+    return true;
+}
+
+Cell read_cell(const std::string& path, const toml::table& table) {
+    Table t(path, table, "cell");
+    Cell cell;
+    cell.line = line_of(table);
+    cell.name = t.text("name");
+    if (!is_name(cell.name)) throw Error(path, cell.line, "bad cell name \"" + cell.name + "\"");
+    cell.kind = t.has("kind") ? t.text("kind") : "logic";
+    if (cell.kind != "logic" && cell.kind != "tap" && cell.kind != "decap") {
+        throw Error(path, line_of(t.get("kind")), "cell " + cell.name + ": kind must be logic, tap or decap");
+    }
+    if (cell.kind != "logic") {
+        t.refuse_unknown();
+        return cell;
+    }
+
+    const toml::node& inputs = t.get("inputs");
+    const auto* list = inputs.as_array();
+    if (!list || list->empty()) throw Error(path, line_of(inputs), "cell " + cell.name + ": inputs must list pin names");
+    for (const toml::node& item : *list) {
+        const auto* s = item.as_string();
+        if (!s || !is_name(s->get())) throw Error(path, line_of(item), "cell " + cell.name + ": bad input pin name");
+        if (std::find(cell.inputs.begin(), cell.inputs.end(), s->get()) != cell.inputs.end()) {
+            throw Error(path, line_of(item), "cell " + cell.name + ": input " + s->get() + " is listed twice");
+        }
+        cell.inputs.push_back(s->get());
+    }
+
+    const toml::node& outputs = t.get("outputs");
+    const auto* map = outputs.as_table();
+    if (!map || map->empty()) throw Error(path, line_of(outputs), "cell " + cell.name + ": outputs must map pins to functions");
+    for (auto&& [key, node] : *map) {
+        const std::string pin(key.str());
+        const auto* s = node.as_string();
+        if (!is_name(pin) || !s) throw Error(path, line_of(node), "cell " + cell.name + ": output " + pin + " needs a function string");
+        if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) != cell.inputs.end()) {
+            throw Error(path, line_of(node), "cell " + cell.name + ": " + pin + " is both input and output");
+        }
+        Output output{pin, Function::parse(s->get(), path, line_of(node))};
+        for (const std::string& used : output.function.pins()) {
+            if (std::find(cell.inputs.begin(), cell.inputs.end(), used) == cell.inputs.end()) {
+                throw Error(path, line_of(node), "cell " + cell.name + ": function of " + pin + " uses " + used +
+                                                     ", which is not an input");
+            }
+        }
+        cell.outputs.push_back(std::move(output));
+    }
+    t.refuse_unknown();
+    return cell;
+}
+
+}
+
+Settings load_settings(const std::string& path) {
+    const toml::table root = parse(path);
+    Settings s;
+    s.path = path;
+
+    Table thresholds(path, sub(path, root, "thresholds"), "thresholds");
+    s.delay_threshold = thresholds.number("delay", 10, 90);
+    s.slew_lower = thresholds.number("slew_lower", 5, 45);
+    s.slew_upper = thresholds.number("slew_upper", 55, 95);
+    thresholds.refuse_unknown();
+
+    Table grid(path, sub(path, root, "grid"), "grid");
+    s.slews_ns = grid.axis("slew_ns", 0.001, 10.0);
+    s.loads_pf = grid.axis("load_pf", 0.0001, 10.0);
+    s.settle_ns = grid.number("settle_ns", 0.1, 100.0);
+    s.settle_ns_per_pf = grid.number("settle_ns_per_pf", 0.0, 10000.0);
+    s.settled_pct = grid.number("settled_pct", 0.01, 10.0);
+    grid.refuse_unknown();
+
+    Table reference(path, sub(path, root, "reference"), "reference");
+    s.reference_slew_ns = reference.number("slew_ns", 0.001, 10.0);
+    s.reference_load_pf = reference.number("load_pf", 0.0001, 10.0);
+    if (!on_axis(s.slews_ns, s.reference_slew_ns)) {
+        throw Error(path, line_of(reference.get("slew_ns")), "reference.slew_ns is not a point of grid.slew_ns");
+    }
+    if (!on_axis(s.loads_pf, s.reference_load_pf)) {
+        throw Error(path, line_of(reference.get("load_pf")), "reference.load_pf is not a point of grid.load_pf");
+    }
+    reference.refuse_unknown();
+
+    const toml::node* cells = root.get("cell");
+    if (!cells || !cells->as_array()) throw Error(path, 0, "no [[cell]] entries");
+    std::set<std::string> names;
+    for (const toml::node& node : *cells->as_array()) {
+        const auto* table = node.as_table();
+        if (!table) throw Error(path, line_of(node), "[[cell]] must be a table");
+        Cell cell = read_cell(path, *table);
+        if (!names.insert(cell.name).second) throw Error(path, cell.line, "cell " + cell.name + " is listed twice");
+        s.cells.push_back(std::move(cell));
+    }
+    for (auto&& [key, node] : root) {
+        const std::string name(key.str());
+        if (name != "thresholds" && name != "grid" && name != "reference" && name != "cell") {
+            throw Error(path, line_of(node), "unknown table [" + name + "]");
+        }
+    }
+    return s;
+}
+
+Corner load_corner(const std::string& path, const std::string& name) {
+    const toml::table root = parse(path);
+    const toml::node* corners = root.get("corner");
+    if (!corners || !corners->as_array()) throw Error(path, 0, "no [[corner]] entries");
+    for (const toml::node& node : *corners->as_array()) {
+        const auto* table = node.as_table();
+        if (!table) continue;
+        const auto* n = table->get_as<std::string>("name");
+        if (!n || n->get() != name) continue;
+        Table t(path, *table, "corner");
+        Corner corner;
+        corner.name = name;
+        corner.process = t.text("process");
+        corner.vdd = t.number("vdd", 0.5, 2.0);
+        corner.temp = t.number("temp", -55, 175);
+        model_section(corner);
+        return corner;
+    }
+    throw Error(path, 0, "no [[corner]] named " + name);
+}
+
+std::string model_section(const Corner& corner) {
+    static const std::set<std::string> known = {"tt", "ss", "ff", "sf", "fs"};
+    if (!known.count(corner.process)) throw Error("", 0, "corner " + corner.name + ": unknown process " + corner.process);
+    return "mos_" + corner.process;
+}
+
+}

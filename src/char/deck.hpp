@@ -1,0 +1,74 @@
+#pragma once
+
+#include "char/config.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace aslew::chr {
+
+// the ports of a .subckt in a netlist, in order
+std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell);
+
+struct Arc {
+    std::string input;
+    std::string output;
+    bool positive = true;                   // the output follows the input
+    std::map<std::string, bool> side;        // the other inputs, held
+};
+
+// the arcs of one output through one input: one per side state that lets the input through
+std::vector<Arc> arcs(const Cell& cell, const Output& output, const std::string& input);
+
+// the timing of one input pulse at one load, as measured
+struct Point {
+    double delay_rise = 0;       // of the output, ns
+    double delay_fall = 0;
+    double transition_rise = 0;  // ns
+    double transition_fall = 0;
+    double energy_rise = 0;      // from VDD less the load's C V^2, with leakage, pJ
+    double energy_fall = 0;
+    double window_ns = 0;        // each edge's energy is taken over this time
+    double input_rise_pf = 0;    // charge over swing on the input's rising edge
+    double input_fall_pf = 0;
+};
+
+// each figure's greatest over the side states of one point, on its own
+Point worst_of(const std::vector<Point>& states);
+
+struct Transient {
+    std::string title;
+    std::string netlist;
+    std::vector<std::string> ports;
+    std::string cell;
+    Arc arc;
+    double slew_ns = 0;
+    std::vector<double> loads_pf;
+};
+
+struct Timing {
+    double start_ns = 0;   // the input's first edge starts here
+    double ramp_ns = 0;    // rail to rail
+    double step_ns = 0;
+    std::vector<double> windows_ns;  // each edge has this long to settle, at each load
+};
+
+Timing timing(const Settings& settings, const Transient& transient);
+
+std::string transient_deck(const Settings& settings, const Corner& corner, const Transient& transient);
+
+// every value of every load, or an Error naming the log and line
+std::vector<Point> parse_transient(const std::string& log, const std::string& log_name, const Settings& settings,
+                                   const Corner& corner, const Transient& transient);
+
+std::string leakage_deck(const Corner& corner, const std::string& netlist, const std::vector<std::string>& ports,
+                         const std::string& cell, const std::vector<std::map<std::string, bool>>& states);
+
+// the power drawn from VDD in each state, pW
+std::vector<double> parse_leakage(const std::string& log, const std::string& log_name, const Corner& corner, size_t states);
+
+// the .spiceinit that each run folder holds
+std::string spiceinit();
+
+}

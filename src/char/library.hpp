@@ -1,0 +1,65 @@
+#pragma once
+
+#include "char/config.hpp"
+
+#include <string>
+#include <vector>
+
+namespace aslew::chr {
+
+using Table = std::vector<std::vector<double>>;  // [input slew][load]
+
+struct ArcTables {
+    std::string input;
+    std::string output;
+    bool positive = true;
+    Table cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
+};
+
+struct PinModel {
+    std::string name;
+    bool input = true;
+    std::string function;  // Liberty syntax, outputs only
+    std::string verilog;   // the same in Verilog
+    double rise_capacitance = 0;
+    double fall_capacitance = 0;
+};
+
+struct Leakage {
+    std::string when;
+    double power = 0;  // pW
+};
+
+struct CellModel {
+    std::string name;
+    std::string kind;
+    double area = 0;
+    std::vector<std::string> ports;  // signal ports in the netlist's order
+    std::vector<PinModel> pins;
+    std::vector<ArcTables> arcs;
+    std::vector<Leakage> leakage;
+};
+
+struct Library {
+    std::string name;
+    Corner corner;
+    Settings settings;
+    std::string command;
+    std::vector<CellModel> cells;
+};
+
+// the position of a value on a grid axis, or an Error
+size_t index_of(const std::vector<double>& axis, double value);
+
+// the mean of the values; an empty list is an error
+double mean(const std::vector<double>& values);
+
+std::string liberty(const Library& library);
+
+// a functional model with specify delays taken from the tables at the reference point
+std::string verilog(const Library& library, const CellModel& cell);
+
+// the width and height of a macro in a LEF file
+std::pair<double, double> lef_size(const std::string& path, const std::string& macro);
+
+}

@@ -1,0 +1,24 @@
+[thresholds]
+delay = 50.0
+slew_lower = 20.0
+slew_upper = 80.0
+
+[grid]
+slew_ns = [0.02, 0.04]
+load_pf = [0.001, 0.002]
+settle_ns = 1.0
+settle_ns_per_pf = 150.0
+settled_pct = 1.0
+
+[reference]
+slew_ns = 0.04
+load_pf = 0.003
+
+[[cell]]
+name = "asswd"
+inputs = ["A", "B"]
+outputs = { S = "A & !B" }
+
+[[cell]]
+name = "astap"
+kind = "tap"

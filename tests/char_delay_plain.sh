@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+deck=tests/cases/char/asdly_delay_plain.sp
+run=build/tests/char_delay_plain
+
+fail() {
+  echo "char_delay_plain: $*" >&2
+  exit 1
+}
+
+for file in "$deck" build/extracted/asdly.spice lib/aslew_typ.lib; do
+  [[ -f $file ]] || fail "$file is missing"
+done
+command -v ngspice >/dev/null || fail "ngspice is not on the path"
+
+# a fresh run folder
+rm -rf "$run"
+mkdir -p "$run"
+cp "$deck" "$run/deck.sp"
+# $PDK names another kit, so the run folder loads the kit's PSP models itself
+cat >"$run/.spiceinit" <<'END'
+osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+END
+
+# ngspice exits 0 after most errors, so its log is read too
+if ! (cd "$run" && timeout 60 ngspice -b deck.sp >ngspice.log 2>&1); then
+  tail -n 20 "$run/ngspice.log" >&2
+  fail "ngspice failed, see $run/ngspice.log"
+fi
+if grep -n -i -e error -e failed "$run/ngspice.log" >&2; then
+  fail "ngspice reported the lines above in $run/ngspice.log"
+fi
+"${PYTHON_EXE:-python3}" tests/char_delay_plain.py "$deck" "$run/ngspice.log" lib/aslew_typ.lib
