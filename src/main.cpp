@@ -23,7 +23,7 @@ constexpr int database_units = 1000;  // per micrometre
 
 spec::Spec load_spec(const std::string& path) {
     spec::Spec s = spec::load(path);
-    const double width = lef::macro_width(s.kit.pad_lef, s.kit.pad_cell);
+    const double width = lef::macro_size(s.kit.pad_lef, s.kit.pad_cell).first;
     if (std::fabs(width - s.slice.pad_pitch) > 1e-9) {
         throw Error(s.path, spec::line(s, "template.pad_pitch"), "template.pad_pitch is " + std::to_string(s.slice.pad_pitch) + " um but " +
                                    s.kit.pad_cell + " in " + s.kit.pad_lef + " is " + std::to_string(width) +

@@ -2,6 +2,7 @@
 
 #include "char/deck.hpp"
 #include "char/runner.hpp"
+#include "lef/lef.hpp"
 #include "util/atomic_file.hpp"
 #include "util/error.hpp"
 
@@ -64,7 +65,7 @@ Library characterise(const Request& request) {
         CellModel model;
         model.name = cell.name;
         model.kind = cell.kind;
-        const auto [width, height] = lef_size(request.lef + "/" + cell.name + ".lef", cell.name);
+        const auto [width, height] = lef::macro_size(request.lef + "/" + cell.name + ".lef", cell.name);
         model.area = width * height;
         for (const std::string& p : ports) {
             if (p == "VDD" || p == "VSS") continue;

@@ -1,6 +1,7 @@
 #include "char/config.hpp"
 
 #include "util/error.hpp"
+#include "util/format.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -13,12 +14,6 @@ namespace aslew::chr {
 namespace {
 
 int line_of(const toml::node& node) { return static_cast<int>(node.source().begin.line); }
-
-std::string format(double value) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.12g", value);
-    return buffer;
-}
 
 toml::table parse(const std::string& path) {
     try {
@@ -49,8 +44,8 @@ public:
         else if (const auto* i = node.as_integer()) value = static_cast<double>(i->get());
         else throw Error(path_, line_of(node), name_ + "." + key + " must be a number");
         if (!(value >= min && value <= max)) {
-            throw Error(path_, line_of(node), name_ + "." + key + " = " + format(value) + " is outside " +
-                                                  format(min) + " to " + format(max));
+            throw Error(path_, line_of(node), name_ + "." + key + " = " + significant(value, 12) + " is outside " +
+                                                  significant(min, 12) + " to " + significant(max, 12));
         }
         return value;
     }
@@ -74,8 +69,8 @@ public:
             else if (const auto* i = item.as_integer()) value = static_cast<double>(i->get());
             else throw Error(path_, line_of(item), name_ + "." + key + " holds something that is not a number");
             if (!(value >= min && value <= max)) {
-                throw Error(path_, line_of(item), name_ + "." + key + " holds " + format(value) + ", outside " +
-                                                      format(min) + " to " + format(max));
+                throw Error(path_, line_of(item), name_ + "." + key + " holds " + significant(value, 12) + ", outside " +
+                                                      significant(min, 12) + " to " + significant(max, 12));
             }
             if (!values.empty() && value <= values.back()) {
                 throw Error(path_, line_of(item), name_ + "." + key + " must rise strictly");

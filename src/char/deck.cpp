@@ -1,6 +1,7 @@
 #include "char/deck.hpp"
 
 #include "util/error.hpp"
+#include "util/format.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -15,12 +16,6 @@ namespace aslew::chr {
 
 namespace {
 
-std::string number(double value) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
-
 std::string lower(std::string text) {
     for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
@@ -33,8 +28,8 @@ std::string header(const std::string& title, const Corner& corner, const std::st
     out << "* " << title << "\n";
     out << ".lib \"" << root << "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib\" " << model_section(corner) << "\n";
     out << ".include \"" << netlist << "\"\n";
-    out << ".temp " << number(corner.temp) << "\n";
-    out << "vvdd VDD 0 " << number(corner.vdd) << "\n";
+    out << ".temp " << significant(corner.temp, 9) << "\n";
+    out << "vvdd VDD 0 " << significant(corner.vdd, 9) << "\n";
     out << "vvss VSS 0 0\n";
     return out.str();
 }
@@ -170,10 +165,10 @@ std::string transient_deck(const Settings& settings, const Corner& corner, const
     const double high = vdd * settings.slew_upper / 100.0;
     const std::string& in = transient.arc.input;
     const std::string& out = transient.arc.output;
-    auto ns = [](double v) { return number(v * 1e-9); };
+    auto ns = [](double v) { return significant(v * 1e-9, 9); };
     // one pulse: the input rises at t1 and falls at t2, one window later
     auto pulse = [&](double window) {
-        return number(0) + " " + number(vdd) + " " + ns(t.start_ns) + " " + ns(t.ramp_ns) + " " + ns(t.ramp_ns) + " " +
+        return significant(0, 9) + " " + significant(vdd, 9) + " " + ns(t.start_ns) + " " + ns(t.ramp_ns) + " " + ns(t.ramp_ns) + " " +
                ns(window - t.ramp_ns) + " " + ns(3 * window + t.start_ns);
     };
 
@@ -181,10 +176,10 @@ std::string transient_deck(const Settings& settings, const Corner& corner, const
     deck << header(transient.title, corner, transient.netlist);
     deck << "vin " << in << " 0 pulse(" << pulse(t.windows_ns.front()) << ")\n";
     for (const auto& [pin, level] : transient.arc.side) {
-        deck << "vside_" << pin << " " << pin << " 0 " << (level ? number(vdd) : "0") << "\n";
+        deck << "vside_" << pin << " " << pin << " 0 " << (level ? significant(vdd, 9) : "0") << "\n";
     }
     deck << instance(transient.cell, transient.ports);
-    deck << "cload " << out << " 0 " << number(transient.loads_pf.front() * 1e-12) << "\n";
+    deck << "cload " << out << " 0 " << significant(transient.loads_pf.front() * 1e-12, 9) << "\n";
     deck << ".control\nset num_threads=1\n";
 
     // edge 1 is the input's rise, edge 2 its fall
@@ -193,7 +188,7 @@ std::string transient_deck(const Settings& settings, const Corner& corner, const
     for (size_t k = 0; k < transient.loads_pf.size(); ++k) {
         const double window = t.windows_ns[k];
         const double t1 = t.start_ns, t2 = t1 + window, end = t2 + window;
-        deck << "alter cload " << number(transient.loads_pf[k] * 1e-12) << "\n";
+        deck << "alter cload " << significant(transient.loads_pf[k] * 1e-12, 9) << "\n";
         deck << "alter @vin[pulse] = [ " << pulse(window) << " ]\n";
         // the largest step is bounded, or fast edges get too few points for 2 ps
         deck << "tran " << ns(t.step_ns) << " " << ns(end) << " 0 " << ns(std::max(t.step_ns, 0.005)) << "\n";
@@ -205,10 +200,10 @@ std::string transient_deck(const Settings& settings, const Corner& corner, const
             const std::string n = std::to_string(e + 1);
             const std::string td = " td=" + ns(starts[e]);
             const bool rising = edges[e] == "rise";
-            deck << "meas tran delay" << n << " trig v(" << in << ") val=" << number(mid) << td << " " << inputs[e]
-                 << "=1 targ v(" << out << ") val=" << number(mid) << td << " " << edges[e] << "=1\n";
-            deck << "meas tran slew" << n << " trig v(" << out << ") val=" << number(rising ? low : high) << td << " "
-                 << edges[e] << "=1 targ v(" << out << ") val=" << number(rising ? high : low) << td << " " << edges[e]
+            deck << "meas tran delay" << n << " trig v(" << in << ") val=" << significant(mid, 9) << td << " " << inputs[e]
+                 << "=1 targ v(" << out << ") val=" << significant(mid, 9) << td << " " << edges[e] << "=1\n";
+            deck << "meas tran slew" << n << " trig v(" << out << ") val=" << significant(rising ? low : high, 9) << td << " "
+                 << edges[e] << "=1 targ v(" << out << ") val=" << significant(rising ? high : low, 9) << td << " " << edges[e]
                  << "=1\n";
             deck << "meas tran supply" << n << " integ i(vvdd) from=" << ns(starts[e]) << " to=" << ns(stops[e]) << "\n";
             deck << "meas tran input" << n << " integ i(vin) from=" << ns(starts[e]) << " to=" << ns(stops[e]) << "\n";
@@ -247,8 +242,8 @@ std::vector<Point> parse_transient(const std::string& log, const std::string& lo
             const double rail = rising ? vdd : 0.0;
             if (std::fabs(v("final" + n) - rail) > tolerance) {
                 throw Error(log_name, 0, "point " + std::to_string(k) + ": the output ends edge " + n + " at " +
-                                             number(v("final" + n)) + " V, not within " +
-                                             number(settings.settled_pct) + " % of " + number(rail) + " V");
+                                             significant(v("final" + n), 9) + " V, not within " +
+                                             significant(settings.settled_pct, 9) + " % of " + significant(rail, 9) + " V");
             }
             if (!(v("slew" + n) > 0)) throw Error(log_name, 0, "point " + std::to_string(k) + ": slew" + n + " is not positive");
             const double supplied = -vdd * v("supply" + n);
@@ -303,7 +298,7 @@ std::string leakage_deck(const Corner& corner, const std::string& netlist, const
     deck << ".control\nset num_threads=1\n";
     for (size_t k = 0; k < states.size(); ++k) {
         for (const auto& [pin, level] : states[k]) {
-            deck << "alter vpin_" << pin << " " << (level ? number(corner.vdd) : "0") << "\n";
+            deck << "alter vpin_" << pin << " " << (level ? significant(corner.vdd, 9) : "0") << "\n";
         }
         deck << "op\nlet current = vvdd#branch\necho \"aslew " << k << " current $&current\"\n";
     }

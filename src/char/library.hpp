@@ -59,7 +59,4 @@ std::string liberty(const Library& library);
 // a functional model with specify delays taken from the tables at the reference point
 std::string verilog(const Library& library, const CellModel& cell);
 
-// the width and height of a macro in a LEF file
-std::pair<double, double> lef_size(const std::string& path, const std::string& macro);
-
 }

@@ -88,9 +88,9 @@ std::string macro(const sym::Slice& slice, const std::string& site_name, int dat
     return out.str();
 }
 
-double macro_width(const std::string& path, const std::string& macro_name) {
+std::pair<double, double> macro_size(const std::string& path, const std::string& macro_name) {
     std::ifstream in(path);
-    if (!in) throw Error(path, 0, "cannot read the pad LEF");
+    if (!in) throw Error(path, 0, "cannot read the LEF");
     std::string text;
     int line = 0;
     bool inside = false;
@@ -108,10 +108,10 @@ double macro_width(const std::string& path, const std::string& macro_name) {
         } else if (inside && first == "SIZE") {
             double width = 0, height = 0;
             std::string by;
-            if (!(words >> width >> by >> height) || by != "BY" || width <= 0) {
+            if (!(words >> width >> by >> height) || by != "BY" || width <= 0 || height <= 0) {
                 throw Error(path, line, "cannot read SIZE of " + macro_name);
             }
-            return width;
+            return {width, height};
         } else if (inside && first == "END") {
             std::string name;
             words >> name;

@@ -1,6 +1,7 @@
 #include "spec/spec.hpp"
 
 #include "util/error.hpp"
+#include "util/format.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -141,11 +142,7 @@ private:
         return *node;
     }
 
-    static std::string format(double value) {
-        char buffer[64];
-        std::snprintf(buffer, sizeof buffer, "%.12g", value);
-        return buffer;
-    }
+    static std::string format(double value) { return significant(value, 12); }
 
     std::string path_;
     const toml::table& root_;
