@@ -18,7 +18,7 @@ PYTHON_EXE ?= python3
 
 SHELL := /bin/bash
 
-.PHONY: all setup packages program slices schematics extracted lib views block benches test unit signoff clean
+.PHONY: all setup packages program slices schematics extracted lib views block benches test unit signoff clean rebuild
 .DELETE_ON_ERROR:
 
 all: slices schematics lib block
@@ -33,18 +33,24 @@ setup:
 	  apt-get update && apt-get install -y --no-install-recommends $$missing; \
 	fi
 
-program: setup
+program: $(ASLEW)
+
+# cmake runs every time, but the program's date moves only when it relinks, so the slices and
+# Liberty files that depend on it are made again only then
+$(ASLEW): rebuild | setup
 	cmake -S . -B $(PROGRAM_BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(PROGRAM_BUILD) -j $(JOBS)
 
+rebuild:
+
 slices: $(SLICES)
 
-$(BUILD)/slices/%.gds: cells/%.sym spec.toml program
+$(BUILD)/slices/%.gds: cells/%.sym spec.toml $(ASLEW)
 	@mkdir -p $(@D)
 	$(ASLEW) slice $< -o $@
 
 # asdcap comes in widths of whole tracks from one source
-$(BUILD)/slices/asdcap%.gds: cells/asdcap.sym spec.toml program
+$(BUILD)/slices/asdcap%.gds: cells/asdcap.sym spec.toml $(ASLEW)
 	@mkdir -p $(@D)
 	$(ASLEW) slice $< -D tracks=$* -o $@
 
@@ -64,12 +70,12 @@ $(EXTRACTED): $(SLICES) $(NETLISTS) signoff/aslew.toml
 # typ writes the Verilog models too; slow waits for it, so that each run has every core
 lib: $(LIBERTY)
 
-$(BUILD)/lib/aslew_typ.lib: $(EXTRACTED) cells/char.toml signoff/aslew.limits.toml program
+$(BUILD)/lib/aslew_typ.lib: $(EXTRACTED) cells/char.toml signoff/aslew.limits.toml $(ASLEW)
 	@mkdir -p $(@D)
 	@SECONDS=0; $(ASLEW) char --corner typ -o $@ --verilog $(BUILD)/verilog && \
 	echo "aslew char --corner typ: $$SECONDS s, $$(nproc) processors"
 
-$(BUILD)/lib/aslew_slow.lib: $(EXTRACTED) cells/char.toml signoff/aslew.limits.toml program | $(BUILD)/lib/aslew_typ.lib
+$(BUILD)/lib/aslew_slow.lib: $(EXTRACTED) cells/char.toml signoff/aslew.limits.toml $(ASLEW) | $(BUILD)/lib/aslew_typ.lib
 	@mkdir -p $(@D)
 	@SECONDS=0; $(ASLEW) char --corner slow -o $@ && \
 	echo "aslew char --corner slow: $$SECONDS s, $$(nproc) processors"
