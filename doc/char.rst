@@ -98,6 +98,57 @@ Verilog delays and the pin capacitances is 40 ps and 4 fF. astap, asdcap2
 and asdcap3 have no signal pins, so their entries hold area and leakage
 only, with ``dont_use``.
 
+Flip-flops
+----------
+
+A cell with a ``flop`` entry in ``cells/char.toml`` is a flip-flop. Its
+outputs are ``IQ`` or ``IQN``, and the entry names the data pin, the clock
+with its edge and the clear with its active level. For every run, the flop
+first takes its starting state from a clock edge with ample setup.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Liberty timing type
+     - What is varied
+   * - clock to output
+     - ``falling_edge``
+     - the clock's transition and the output's load, for both edges of each output
+   * - clear to output
+     - ``clear`` on Q, ``preset`` on QN
+     - the clear's transition and the output's load
+   * - setup and hold of the data
+     - ``setup_falling``, ``hold_falling``
+     - the data's and the clock's transitions, for rising and falling data
+   * - recovery and removal of the clear
+     - ``recovery_falling``, ``removal_falling``
+     - the clear's and the clock's transitions, for the clear's release
+   * - pulse widths
+     - ``min_pulse_width``
+     - the transition of the clock's high and low pulses and of the clear's low pulse
+
+Each constraint is searched by bisection over the window of
+``[constraints]``, first at the window's top, which must pass, and at its
+bottom, which must fail. A boundary outside the window stops the
+characterisation. The run at the top gives the output's reference delay. An
+offset or width passes when the output reaches 50 % in the direction that the
+capture asks for no later than ``push_out_pct`` beyond that reference delay,
+and ends within ``settled_pct`` of its rail. A removal passes when the clock
+edge is ignored, so the output never crosses 50 % and ends at the cleared
+level. An output that ends between its rails stops the characterisation, since
+the flop has not settled. Each round of the searches runs in one deck per kind
+of constraint, one transient for each search.
+
+A pulse too short for its transitions is cut where its two edges meet, so it
+does not reach the rail. The constraint tables have their own input
+transitions, four points of the grid from 10 ps to 640 ps.
+
+Pin capacitance is the greatest charge over swing over the states of the
+other inputs. Leakage is the mean supply current over the last 2 ns of a 10 ns
+run in each input state, with the flop holding each state that the clear
+allows, and the ``when`` of each entry names the inputs and Q.
+
 Every value that a run prints is read strictly. A line that is not a number,
 a missing value, a duplicate, or any ngspice line that reports an error or a
 failed measure stops the characterisation, and no Liberty file is written.

@@ -2,6 +2,7 @@
 
 #include "char/deck.hpp"
 #include "char/runner.hpp"
+#include "char/sequential.hpp"
 #include "lef/lef.hpp"
 #include "util/atomic_file.hpp"
 #include "util/error.hpp"
@@ -54,7 +55,6 @@ Library characterise(const Request& request) {
 
     std::vector<Job> jobs;
     std::vector<Planned> planned;
-    std::vector<std::vector<std::vector<Arc>>> side_states(s.cells.size());  // [cell][arc] -> states
     std::vector<std::vector<std::map<std::string, bool>>> leakage_states(s.cells.size());
     std::vector<size_t> leakage_job(s.cells.size());
 
@@ -94,7 +94,10 @@ Library characterise(const Request& request) {
             model.pins.push_back(pin);
         }
 
-        side_states[c].clear();
+        if (cell.sequential) {
+            library.cells.push_back(std::move(model));
+            continue;
+        }
         for (const Output& o : cell.outputs) {
             for (const std::string& input : cell.inputs) {
                 std::vector<Arc> states = arcs(cell, o, input);
@@ -111,7 +114,6 @@ Library characterise(const Request& request) {
                 tables.positive = states.front().positive;
                 const size_t arc_index = model.arcs.size();
                 model.arcs.push_back(tables);
-                side_states[c].push_back(states);
                 for (size_t st = 0; st < states.size(); ++st) {
                     for (size_t i = 0; i < s.slews_ns.size(); ++i) {
                         Planned p;
@@ -166,6 +168,7 @@ Library characterise(const Request& request) {
     std::map<std::tuple<size_t, size_t, size_t, size_t>, std::vector<Point>> gathered;  // cell, arc, slew, load
     std::vector<std::map<std::map<std::string, bool>, double>> leakage(library.cells.size());
     for (size_t c = 0; c < library.cells.size(); ++c) {
+        if (s.cells[c].sequential) continue;
         const Outcome& leak = outcomes[leakage_job[c]];
         const std::vector<double> powers = parse_leakage(leak.log, leak.log_path, library.corner, leakage_states[c].size());
         for (size_t k = 0; k < powers.size(); ++k) {
@@ -204,6 +207,7 @@ Library characterise(const Request& request) {
         if (i == reference_slew && j == reference_load) at_reference[{c, arc.input}].push_back(worst);
     }
     for (size_t c = 0; c < library.cells.size(); ++c) {
+        if (s.cells[c].sequential) continue;
         CellModel& model = library.cells[c];
         for (PinModel& pin : model.pins) {
             if (!pin.input) continue;
@@ -215,6 +219,16 @@ Library characterise(const Request& request) {
             pin.rise_capacitance = worst.input_rise_pf;
             pin.fall_capacitance = worst.input_fall_pf;
         }
+    }
+
+    for (size_t c = 0; c < s.cells.size(); ++c) {
+        if (!s.cells[c].sequential) continue;
+        const std::string netlist = fs::absolute(request.extracted + "/" + s.cells[c].name + ".spice").string();
+        CellModel& model = library.cells[c];
+        model.sequential = true;
+        model.flop = s.cells[c].flop;
+        characterise_flop(s, library.corner, s.cells[c], netlist, subckt_ports(netlist, s.cells[c].name),
+                          base + "/" + s.cells[c].name, request.jobs, model);
     }
 
     fs::create_directories(fs::path(request.liberty).parent_path().empty() ? "." : fs::path(request.liberty).parent_path());

@@ -114,6 +114,43 @@ bool is_name(const std::string& text) {
     return true;
 }
 
+// a single pin, or a single pin inverted
+std::pair<std::string, bool> pin_and_sense(const std::string& path, int line, const Cell& cell, const std::string& what,
+                                           const std::string& text) {
+    const bool inverted = !text.empty() && text[0] == '!';
+    const std::string pin = inverted ? text.substr(1) : text;
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end()) {
+        throw Error(path, line, "cell " + cell.name + ": flop " + what + " \"" + text +
+                                    "\" must be one input pin, inverted or not, which aslew char handles");
+    }
+    return {pin, !inverted};
+}
+
+void read_flop(const std::string& path, const toml::node& node, Cell& cell) {
+    const auto* table = node.as_table();
+    if (!table) throw Error(path, line_of(node), "cell " + cell.name + ": flop must be a table");
+    Table t(path, *table, "cell.flop");
+    const int line = line_of(node);
+    const auto [data, data_true] = pin_and_sense(path, line, cell, "next_state", t.text("next_state"));
+    if (!data_true) throw Error(path, line, "cell " + cell.name + ": an inverted next_state is not handled");
+    const auto [clock, rising] = pin_and_sense(path, line, cell, "clocked_on", t.text("clocked_on"));
+    cell.flop.next_state = data;
+    cell.flop.clock = clock;
+    cell.flop.falling = !rising;
+    if (t.has("clear")) {
+        const auto [clear, high] = pin_and_sense(path, line, cell, "clear", t.text("clear"));
+        cell.flop.clear = clear;
+        cell.flop.clear_low = !high;
+    }
+    std::set<std::string> used = {data, clock};
+    if (!cell.flop.clear.empty()) used.insert(cell.flop.clear);
+    if (used.size() != cell.inputs.size() || used.size() != (cell.flop.clear.empty() ? 2u : 3u)) {
+        throw Error(path, line, "cell " + cell.name + ": a flop's inputs must be its data, clock and clear, each once");
+    }
+    t.refuse_unknown();
+    cell.sequential = true;
+}
+
 Cell read_cell(const std::string& path, const toml::table& table) {
     Table t(path, table, "cell");
     Cell cell;
@@ -153,13 +190,19 @@ Cell read_cell(const std::string& path, const toml::table& table) {
         }
         Output output{pin, Function::parse(s->get(), path, line_of(node))};
         for (const std::string& used : output.function.pins()) {
+            if (t.has("flop") && (used == "IQ" || used == "IQN")) continue;
             if (std::find(cell.inputs.begin(), cell.inputs.end(), used) == cell.inputs.end()) {
                 throw Error(path, line_of(node), "cell " + cell.name + ": function of " + pin + " uses " + used +
                                                      ", which is not an input");
             }
         }
+        if (t.has("flop") && output.function.pins() != std::set<std::string>{"IQ"} &&
+            output.function.pins() != std::set<std::string>{"IQN"}) {
+            throw Error(path, line_of(node), "cell " + cell.name + ": a flop's output must be IQ or IQN");
+        }
         cell.outputs.push_back(std::move(output));
     }
+    if (t.has("flop")) read_flop(path, t.get("flop"), cell);
     t.refuse_unknown();
     return cell;
 }
@@ -196,6 +239,20 @@ Settings load_settings(const std::string& path) {
     }
     reference.refuse_unknown();
 
+    Table constraints(path, sub(path, root, "constraints"), "constraints");
+    s.constraints.slews_ns = constraints.axis("slew_ns", 0.001, 10.0);
+    for (double slew : s.constraints.slews_ns) {
+        if (!on_axis(s.slews_ns, slew)) {
+            throw Error(path, line_of(constraints.get("slew_ns")), "constraints.slew_ns holds " + significant(slew, 12) +
+                                                                      ", which is not a point of grid.slew_ns");
+        }
+    }
+    s.constraints.lowest_ns = constraints.number("lowest_ns", -10.0, 0.0);
+    s.constraints.highest_ns = constraints.number("highest_ns", 0.01, 10.0);
+    s.constraints.resolution_ns = constraints.number("resolution_ns", 0.0001, 0.1);
+    s.constraints.push_out_pct = constraints.number("push_out_pct", 1.0, 100.0);
+    constraints.refuse_unknown();
+
     const toml::node* cells = root.get("cell");
     if (!cells || !cells->as_array()) throw Error(path, 0, "no [[cell]] entries");
     std::set<std::string> names;
@@ -208,7 +265,7 @@ Settings load_settings(const std::string& path) {
     }
     for (auto&& [key, node] : root) {
         const std::string name(key.str());
-        if (name != "thresholds" && name != "grid" && name != "reference" && name != "cell") {
+        if (name != "thresholds" && name != "grid" && name != "reference" && name != "constraints" && name != "cell") {
             throw Error(path, line_of(node), "unknown table [" + name + "]");
         }
     }

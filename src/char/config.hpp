@@ -12,12 +12,32 @@ struct Output {
     Function function;
 };
 
+// an edge-triggered flip-flop whose outputs are IQ or IQN, with an optional asynchronous clear
+struct Flop {
+    std::string next_state;  // an input pin
+    std::string clock;
+    bool falling = false;    // clocked on the clock's falling edge
+    std::string clear;       // a pin, or empty
+    bool clear_low = true;   // the clear acts while its pin is low
+};
+
 struct Cell {
     std::string name;
     std::string kind;  // "logic", "tap" or "decap"
     std::vector<std::string> inputs;
     std::vector<Output> outputs;
+    bool sequential = false;
+    Flop flop;
     int line = 0;
+};
+
+// setup, hold, recovery, removal and pulse widths, each searched by bisection
+struct Constraints {
+    std::vector<double> slews_ns;  // points of the grid's input transitions
+    double lowest_ns = 0;          // the search window of offsets between two edges
+    double highest_ns = 0;
+    double resolution_ns = 0;
+    double push_out_pct = 0;       // how much later than with an ample margin the output may cross
 };
 
 struct Settings {
@@ -32,6 +52,7 @@ struct Settings {
     double settle_ns = 0;
     double settle_ns_per_pf = 0;
     double settled_pct = 0;
+    Constraints constraints;
     std::vector<Cell> cells;
 };
 

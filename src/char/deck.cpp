@@ -9,6 +9,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -51,14 +52,23 @@ void check_ports(const Transient& t) {
     }
 }
 
-struct Field {
-    bool seen = false;
-    double value = 0;
-};
+// the measure that an ngspice error line is about, or ""
+std::string failed_measure(const std::string& line) {
+    static const std::regex patterns[] = {std::regex(R"(^Error: measure\s+(\w+)\s)"),
+                                          std::regex(R"(^Error: &(\w+): no such variable\.)"),
+                                          std::regex(R"(^\s*meas tran (\w+) .*failed!\s*$)")};
+    std::smatch match;
+    for (const std::regex& pattern : patterns) {
+        if (std::regex_search(line, match, pattern)) return match[1];
+    }
+    return "";
+}
 
-// one "aslew INDEX NAME VALUE" line per value; anything that looks like a failure voids the run
+}
+
 std::map<std::pair<int, std::string>, double> read_values(const std::string& log, const std::string& log_name,
-                                                          const std::set<std::string>& names, int count) {
+                                                          const std::set<std::string>& names, int count,
+                                                          const std::set<std::string>& optional) {
     std::map<std::pair<int, std::string>, double> values;
     std::istringstream in(log);
     std::string line;
@@ -68,13 +78,19 @@ std::map<std::pair<int, std::string>, double> read_values(const std::string& log
         if (line.rfind("aslew ", 0) == 0) {
             std::istringstream words(line.substr(6));
             std::string index_text, name, value_text, extra;
-            if (!(words >> index_text >> name >> value_text) || (words >> extra)) {
+            if (!(words >> index_text >> name)) throw Error(log_name, number_of_line, "garbled result line: " + line);
+            if (!(words >> value_text)) {
+                // a measure that may fail prints no value
+                if (optional.count(name)) continue;
                 throw Error(log_name, number_of_line, "garbled result line: " + line);
             }
+            if (words >> extra) throw Error(log_name, number_of_line, "garbled result line: " + line);
             char* end = nullptr;
             const long index = std::strtol(index_text.c_str(), &end, 10);
             if (*end || index < 0 || index >= count) throw Error(log_name, number_of_line, "bad point index in: " + line);
-            if (!names.count(name)) throw Error(log_name, number_of_line, "unknown value " + name + " in: " + line);
+            if (!names.count(name) && !optional.count(name)) {
+                throw Error(log_name, number_of_line, "unknown value " + name + " in: " + line);
+            }
             const double value = std::strtod(value_text.c_str(), &end);
             if (value_text.empty() || *end || !std::isfinite(value)) {
                 throw Error(log_name, number_of_line, "no number for " + name + " in: " + line);
@@ -84,6 +100,7 @@ std::map<std::pair<int, std::string>, double> read_values(const std::string& log
             }
             continue;
         }
+        if (optional.count(failed_measure(line))) continue;
         const std::string low = lower(line);
         if (low.find("error") != std::string::npos || low.find("fail") != std::string::npos ||
             low.find("too small") != std::string::npos) {
@@ -96,8 +113,6 @@ std::map<std::pair<int, std::string>, double> read_values(const std::string& log
         }
     }
     return values;
-}
-
 }
 
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell) {

@@ -3,6 +3,7 @@
 #include "char/config.hpp"
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -67,6 +68,12 @@ std::string leakage_deck(const Corner& corner, const std::string& netlist, const
 
 // the power drawn from VDD in each state, pW
 std::vector<double> parse_leakage(const std::string& log, const std::string& log_name, const Corner& corner, size_t states);
+
+// one "aslew INDEX NAME VALUE" line per value and point; a line that reports an error or a failed
+// measure voids the run, except for a measure in optional, which may then print no value
+std::map<std::pair<int, std::string>, double> read_values(const std::string& log, const std::string& log_name,
+                                                          const std::set<std::string>& names, int count,
+                                                          const std::set<std::string>& optional = {});
 
 // the .spiceinit that each run folder holds
 std::string spiceinit();

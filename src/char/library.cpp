@@ -31,6 +31,17 @@ void table(std::ostringstream& out, const std::string& group, const std::string&
     out << indent << "  );\n" << indent << "}\n";
 }
 
+void constraint_table(std::ostringstream& out, const std::string& group, const std::string& templ, const Table& values,
+                      bool width, const std::string& indent) {
+    if (!width) {
+        table(out, group, templ, values, indent);
+        return;
+    }
+    std::string row;
+    for (size_t i = 0; i < values.size(); ++i) row += (i ? ", " : "") + significant(values[i].front(), 6);
+    out << indent << group << " (" << templ << ") {\n" << indent << "  values (\"" << row << "\");\n" << indent << "}\n";
+}
+
 }
 
 size_t index_of(const std::vector<double>& axis, double value) {
@@ -97,6 +108,18 @@ std::string liberty(const Library& library) {
     out << "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n";
     out << "    index_1 (\"" << axis(s.slews_ns) << "\");\n    index_2 (\"" << axis(s.loads_pf) << "\");\n  }\n";
 
+    bool sequential = false;
+    for (const CellModel& cell : library.cells) sequential = sequential || cell.sequential;
+    if (sequential) {
+        out << "  lu_table_template (constraint_template) {\n";
+        out << "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n";
+        out << "    index_1 (\"" << axis(s.constraints.slews_ns) << "\");\n    index_2 (\"" << axis(s.constraints.slews_ns)
+            << "\");\n  }\n";
+        out << "  lu_table_template (width_template) {\n";
+        out << "    variable_1 : constrained_pin_transition;\n";
+        out << "    index_1 (\"" << axis(s.constraints.slews_ns) << "\");\n  }\n";
+    }
+
     for (const CellModel& cell : library.cells) {
         out << "  cell (" << cell.name << ") {\n";
         out << "    area : " << significant(cell.area, 6) << ";\n";
@@ -112,14 +135,36 @@ std::string liberty(const Library& library) {
             out << "    leakage_power () {\n      value : " << significant(l.power, 6) << ";\n      when : \"" << l.when
                 << "\";\n    }\n";
         }
+        if (cell.sequential) {
+            out << "    ff (IQ, IQN) {\n";
+            out << "      next_state : \"" << cell.flop.next_state << "\";\n";
+            out << "      clocked_on : \"" << (cell.flop.falling ? "!" : "") << cell.flop.clock << "\";\n";
+            if (!cell.flop.clear.empty()) {
+                out << "      clear : \"" << (cell.flop.clear_low ? "!" : "") << cell.flop.clear << "\";\n";
+            }
+            out << "    }\n";
+        }
         for (const PinModel& pin : cell.pins) {
             out << "    pin (" << pin.name << ") {\n";
             if (pin.input) {
                 out << "      direction : \"input\";\n";
+                if (cell.sequential && pin.name == cell.flop.clock) out << "      clock : true;\n";
+                if (cell.sequential && pin.name == cell.flop.next_state) out << "      nextstate_type : \"data\";\n";
                 out << "      capacitance : " << significant((pin.rise_capacitance + pin.fall_capacitance) / 2, 6) << ";\n";
                 out << "      rise_capacitance : " << significant(pin.rise_capacitance, 6) << ";\n";
                 out << "      fall_capacitance : " << significant(pin.fall_capacitance, 6) << ";\n";
                 out << "      max_transition : " << significant(s.slews_ns.back(), 6) << ";\n";
+                for (const ConstraintTables& c : cell.constraints) {
+                    if (c.pin != pin.name) continue;
+                    const bool width = c.type == "min_pulse_width";
+                    const std::string templ = width ? "width_template" : "constraint_template";
+                    out << "      timing () {\n";
+                    out << "        related_pin : \"" << c.related << "\";\n";
+                    out << "        timing_type : " << c.type << ";\n";
+                    if (!c.rise.empty()) constraint_table(out, "rise_constraint", templ, c.rise, width, "        ");
+                    if (!c.fall.empty()) constraint_table(out, "fall_constraint", templ, c.fall, width, "        ");
+                    out << "      }\n";
+                }
                 out << "    }\n";
                 continue;
             }
@@ -130,20 +175,25 @@ std::string liberty(const Library& library) {
                 if (arc.output != pin.name) continue;
                 out << "      timing () {\n";
                 out << "        related_pin : \"" << arc.input << "\";\n";
-                out << "        timing_sense : " << (arc.positive ? "positive_unate" : "negative_unate") << ";\n";
-                out << "        timing_type : combinational;\n";
-                table(out, "cell_rise", "delay_template", arc.cell_rise, "        ");
-                table(out, "rise_transition", "delay_template", arc.rise_transition, "        ");
-                table(out, "cell_fall", "delay_template", arc.cell_fall, "        ");
-                table(out, "fall_transition", "delay_template", arc.fall_transition, "        ");
+                out << "        timing_sense : "
+                    << (!arc.sense.empty() ? arc.sense : arc.positive ? "positive_unate" : "negative_unate") << ";\n";
+                out << "        timing_type : " << arc.type << ";\n";
+                if (!arc.cell_rise.empty()) {
+                    table(out, "cell_rise", "delay_template", arc.cell_rise, "        ");
+                    table(out, "rise_transition", "delay_template", arc.rise_transition, "        ");
+                }
+                if (!arc.cell_fall.empty()) {
+                    table(out, "cell_fall", "delay_template", arc.cell_fall, "        ");
+                    table(out, "fall_transition", "delay_template", arc.fall_transition, "        ");
+                }
                 out << "      }\n";
             }
             for (const ArcTables& arc : cell.arcs) {
                 if (arc.output != pin.name) continue;
                 out << "      internal_power () {\n";
                 out << "        related_pin : \"" << arc.input << "\";\n";
-                table(out, "rise_power", "energy_template", arc.rise_power, "        ");
-                table(out, "fall_power", "energy_template", arc.fall_power, "        ");
+                if (!arc.rise_power.empty()) table(out, "rise_power", "energy_template", arc.rise_power, "        ");
+                if (!arc.fall_power.empty()) table(out, "fall_power", "energy_template", arc.fall_power, "        ");
                 out << "      }\n";
             }
             out << "    }\n";
@@ -160,8 +210,8 @@ std::string verilog(const Library& library, const CellModel& cell) {
     const size_t j = index_of(s.loads_pf, s.reference_load_pf);
     std::ostringstream out;
     out << "// Generated by " << library.command << " from its Liberty tables; edit cells/char.toml and run it again.\n";
-    out << "// Specify delays are the " << library.corner.name << " tables at " << significant(s.reference_slew_ns, 6)
-        << " ns input transition and " << significant(s.reference_load_pf, 6) << " pF load.\n";
+    out << "// Specify values are the " << library.corner.name << " tables at " << significant(s.reference_slew_ns, 6)
+        << " ns transitions and " << significant(s.reference_load_pf, 6) << " pF load.\n";
     out << "`timescale 1ns/1ps\n`celldefine\n";
     out << "module " << cell.name << " (";
     for (size_t k = 0; k < cell.ports.size(); ++k) out << (k ? ", " : "") << cell.ports[k];
@@ -172,14 +222,65 @@ std::string verilog(const Library& library, const CellModel& cell) {
         }
     }
     out << "\n";
+    if (cell.sequential) {
+        const Flop& f = cell.flop;
+        out << "    reg IQ;\n    wire IQN = ~IQ;\n\n";
+        out << "    always @(" << (f.falling ? "negedge " : "posedge ") << f.clock;
+        if (!f.clear.empty()) out << " or " << (f.clear_low ? "negedge " : "posedge ") << f.clear;
+        out << ")\n";
+        if (!f.clear.empty()) {
+            out << "        if (" << (f.clear_low ? "!" : "") << f.clear << ") IQ <= 1'b0;\n        else IQ <= " << f.next_state
+                << ";\n\n";
+        } else {
+            out << "        IQ <= " << f.next_state << ";\n\n";
+        }
+    }
     for (const PinModel& pin : cell.pins) {
         if (pin.input) continue;
         out << "    assign " << pin.name << " = " << pin.verilog << ";\n";
     }
     out << "\n    specify\n";
     for (const ArcTables& arc : cell.arcs) {
-        out << "        (" << arc.input << " => " << arc.output << ") = (" << fixed(arc.cell_rise[i][j], 3) << ", "
-            << fixed(arc.cell_fall[i][j], 3) << ");\n";
+        const std::string rise = arc.cell_rise.empty() ? "" : fixed(arc.cell_rise[i][j], 3);
+        const std::string fall = arc.cell_fall.empty() ? "" : fixed(arc.cell_fall[i][j], 3);
+        // a clear or preset moves its output one way only, which then stands for both
+        const std::string pair = "(" + (rise.empty() ? fall : rise) + ", " + (fall.empty() ? rise : fall) + ")";
+        if (arc.type == "combinational") {
+            out << "        (" << arc.input << " => " << arc.output << ") = " << pair << ";\n";
+        } else if (arc.type == "falling_edge" || arc.type == "rising_edge") {
+            out << "        (" << (arc.type == "falling_edge" ? "negedge " : "posedge ") << arc.input << " => (" << arc.output
+                << " : " << cell.flop.next_state << ")) = " << pair << ";\n";
+        } else {
+            out << "        (" << (cell.flop.clear_low ? "negedge " : "posedge ") << arc.input << " => (" << arc.output
+                << " : 1'b0)) = " << pair << ";\n";
+        }
+    }
+    if (cell.sequential) {
+        const size_t c = index_of(s.constraints.slews_ns, s.reference_slew_ns);
+        auto value = [&](const std::string& type, bool rise, const std::string& pin) -> std::string {
+            for (const ConstraintTables& t : cell.constraints) {
+                const Table& table = rise ? t.rise : t.fall;
+                if (t.type == type && t.pin == pin && !table.empty()) return fixed(table[c][type == "min_pulse_width" ? 0 : c], 3);
+            }
+            throw Error("", 0, "cell " + cell.name + " has no " + type + " table for " + pin);
+        };
+        const Flop& f = cell.flop;
+        const std::string edge = f.falling ? "negedge " : "posedge ";
+        const std::string suffix = f.falling ? "_falling" : "_rising";
+        for (const bool rise : {true, false}) {
+            out << "        $setuphold (" << edge << f.clock << ", " << (rise ? "posedge " : "negedge ") << f.next_state << ", "
+                << value("setup" + suffix, rise, f.next_state) << ", " << value("hold" + suffix, rise, f.next_state) << ");\n";
+        }
+        if (!f.clear.empty()) {
+            out << "        $recrem (" << (f.clear_low ? "posedge " : "negedge ") << f.clear << ", " << edge << f.clock << ", "
+                << value("recovery" + suffix, f.clear_low, f.clear) << ", " << value("removal" + suffix, f.clear_low, f.clear) << ");\n";
+        }
+        out << "        $width (posedge " << f.clock << ", " << value("min_pulse_width", true, f.clock) << ");\n";
+        out << "        $width (negedge " << f.clock << ", " << value("min_pulse_width", false, f.clock) << ");\n";
+        if (!f.clear.empty()) {
+            out << "        $width (" << (f.clear_low ? "negedge " : "posedge ") << f.clear << ", "
+                << value("min_pulse_width", !f.clear_low, f.clear) << ");\n";
+        }
     }
     out << "    endspecify\nendmodule\n`endcelldefine\n";
     return out.str();

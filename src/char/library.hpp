@@ -9,11 +9,23 @@ namespace aslew::chr {
 
 using Table = std::vector<std::vector<double>>;  // [input slew][load]
 
+// an empty table is one the arc does not have, such as the rise of a clear
 struct ArcTables {
     std::string input;
     std::string output;
     bool positive = true;
+    std::string type = "combinational";  // or falling_edge, rising_edge, clear, preset
+    std::string sense;                   // Liberty's timing_sense, when not given by positive
     Table cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
+};
+
+// a setup, hold, recovery or removal table over [constrained transition][related transition], or a
+// pulse width over the constrained transition alone, in the table's first column
+struct ConstraintTables {
+    std::string pin;
+    std::string related;
+    std::string type;  // Liberty's timing_type
+    Table rise, fall;
 };
 
 struct PinModel {
@@ -37,7 +49,10 @@ struct CellModel {
     std::vector<std::string> ports;  // signal ports in the netlist's order
     std::vector<PinModel> pins;
     std::vector<ArcTables> arcs;
+    std::vector<ConstraintTables> constraints;
     std::vector<Leakage> leakage;
+    bool sequential = false;
+    Flop flop;
 };
 
 struct Library {

@@ -2,6 +2,9 @@
 #include "char/deck.hpp"
 #include "char/function.hpp"
 #include "char/library.hpp"
+#include "char/scenario.hpp"
+#include "char/search.hpp"
+#include "char/sequential.hpp"
 #include "util/error.hpp"
 
 #include <catch2/catch_approx.hpp>
@@ -210,4 +213,107 @@ TEST_CASE("the Verilog delays are the tables' values at the reference point", "[
     // the reference point is slew 0.04 and load 0.002, the last of each axis
     CHECK_THAT(text, ContainsSubstring("(A => S) = (0.400, 0.800);"));
     CHECK_THAT(text, ContainsSubstring("assign S = A & ~B;"));
+}
+
+namespace {
+
+// a search against a fake cell whose boundary lies at `boundary`
+double search_for(double boundary, double lowest, double highest, double resolution) {
+    chr::Search search(lowest, highest, resolution);
+    while (!search.done()) search.report(search.next() >= boundary);
+    return search.result();
+}
+
+}
+
+TEST_CASE("the bisection finds a boundary inside its window to its resolution", "[char]") {
+    CHECK(search_for(0.0371, -1.0, 2.0, 0.002) == Approx(0.0371).margin(0.002));
+    CHECK(search_for(0.0371, -1.0, 2.0, 0.002) >= 0.0371);
+    CHECK(search_for(-0.5, -1.0, 2.0, 0.002) == Approx(-0.5).margin(0.002));
+}
+
+TEST_CASE("a boundary just outside the window fails the search", "[char]") {
+    // passes just below the window's bottom, so the bottom already passes
+    CHECK_THROWS_WITH(search_for(-1.001, -1.0, 2.0, 0.002), ContainsSubstring("passes even at the window's bottom"));
+    // passes only just above the window's top
+    CHECK_THROWS_WITH(search_for(2.001, -1.0, 2.0, 0.002), ContainsSubstring("fails even at the window's top"));
+}
+
+TEST_CASE("a search window needs distinct bounds and a resolution", "[char]") {
+    CHECK_THROWS_WITH(chr::Search(0.5, 0.5, 0.002), ContainsSubstring("lower bound below its upper bound"));
+    CHECK_THROWS_WITH(chr::Search(0.6, 0.5, 0.002), ContainsSubstring("lower bound below its upper bound"));
+    CHECK_THROWS_WITH(chr::Search(0.0, 0.5, 0.0), ContainsSubstring("positive resolution"));
+}
+
+namespace {
+
+chr::FlopPins falling_flop() {
+    chr::FlopPins pins;
+    pins.flop.next_state = "D";
+    pins.flop.clock = "CLK";
+    pins.flop.falling = true;
+    pins.flop.clear = "RN";
+    pins.flop.clear_low = true;
+    pins.output = "Q";
+    pins.idle = true;
+    pins.inactive = true;
+    return pins;
+}
+
+chr::Observation ends(double final_v, bool crossed, double cross_ns) {
+    chr::Observation o;
+    o.final_v = final_v;
+    o.crossed = crossed;
+    o.cross_ns = cross_ns;
+    return o;
+}
+
+}
+
+TEST_CASE("a probe passes on the right level in time, and an unsettled output fails the search", "[char]") {
+    const chr::Settings settings = chr::load_settings(cases + "good.toml");
+    const chr::FlopPins pins = falling_flop();
+    const chr::ProbeCase setup{chr::Probe::setup, true, 0.04, 0.04};
+    const double event = chr::probe_event_ns(setup, 0.1);
+    double delay = 0;
+    CHECK(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(1.2, true, event + 0.2), 0.2, delay));
+    CHECK(delay == Approx(0.2));
+    // just past the push-out of 10 %
+    CHECK_FALSE(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(1.2, true, event + 0.2201), 0.2, delay));
+    CHECK_FALSE(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(0.0, false, 0), 0.2, delay));
+    CHECK_THROWS_WITH(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(0.6, true, event + 0.2), 0.2, delay),
+                      ContainsSubstring("between its rails"));
+    // a removal passes only when the clock edge is ignored
+    const chr::ProbeCase removal{chr::Probe::removal, true, 0.04, 0.04};
+    CHECK(chr::probe_passes(pins, settings, typ(), removal, 0.1, ends(0.0, false, 0), 0.2, delay));
+    CHECK_FALSE(chr::probe_passes(pins, settings, typ(), removal, 0.1, ends(0.0, true, 5.2), 0.2, delay));
+    CHECK_FALSE(chr::probe_passes(pins, settings, typ(), removal, 0.1, ends(1.2, true, 5.2), 0.2, delay));
+}
+
+TEST_CASE("a short pulse with slow edges is cut where its edges meet", "[char]") {
+    chr::Wave pulse{"CLK", false, {{1.0, true, 0.6}, {1.2, false, 0.6}}};
+    // each ramp lasts 1 ns, so the two meet half way between the crossings, at 1.1 ns and 0.72 V
+    CHECK(chr::pwl(pulse, 1.2, 20, 80) == "0 0 5e-10 0 1.1e-09 0.72 1.7e-09 0");
+    chr::Wave wide{"CLK", false, {{1.0, true, 0.06}, {2.0, false, 0.06}}};
+    CHECK(chr::pwl(wide, 1.2, 20, 80) == "0 0 9.5e-10 0 1.05e-09 1.2 1.95e-09 1.2 2.05e-09 0");
+    chr::Wave backwards{"CLK", false, {{1.0, true, 0.06}, {0.9, false, 0.06}}};
+    CHECK_THROWS_WITH(chr::pwl(backwards, 1.2, 20, 80), ContainsSubstring("comes too early"));
+}
+
+TEST_CASE("a measure that may fail marks no crossing, and any other failure voids the run", "[char]") {
+    chr::Scenario watched;
+    watched.output = "Q";
+    watched.integrals = {{"vvdd", 0, 1, false}};
+    const std::string failed_crossing =
+        "Error: measure  cross  when(WHEN) : out of interval\n"
+        " meas tran cross when v(q)=0.6 td=5e-09 rise=1 failed!\n"
+        "Error: &cross: no such variable.\n"
+        "aslew 0 cross \naslew 0 slew \naslew 0 final 0.0001\naslew 0 integral0 -1e-15\n";
+    const auto observed = chr::parse_scenarios(failed_crossing, "probe.log", {watched});
+    CHECK_FALSE(observed[0].crossed);
+    CHECK(observed[0].final_v == Approx(0.0001));
+    const std::string failed_integral =
+        "Error: measure  integral0  integ : out of interval\n"
+        "aslew 0 cross 5.2e-09\naslew 0 slew 3e-11\naslew 0 final 1.2\naslew 0 integral0 \n";
+    CHECK_THROWS_WITH(chr::parse_scenarios(failed_integral, "probe.log", {watched}), ContainsSubstring("probe.log:1: ngspice"));
 }

@@ -14,6 +14,13 @@ settled_pct = 1.0
 slew_ns = 0.04
 load_pf = 0.002
 
+[constraints]
+slew_ns = [0.02, 0.04]
+lowest_ns = -1.0
+highest_ns = 2.0
+resolution_ns = 0.002
+push_out_pct = 10.0
+
 [[cell]]
 name = "asswd"
 inputs = ["A", "B"]

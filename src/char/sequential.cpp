@@ -1,0 +1,541 @@
+#include "char/sequential.hpp"
+
+#include "char/deck.hpp"
+#include "char/runner.hpp"
+#include "char/search.hpp"
+#include "util/error.hpp"
+#include "util/format.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <map>
+
+namespace aslew::chr {
+
+namespace {
+
+// times of a flop's transients, ns
+constexpr double load_edge = 0.3;     // the clock edge that sets the starting state
+constexpr double idle_edge = 0.6;
+constexpr double clock_prepare = 1.0;
+constexpr double data_prepare = 1.2;
+constexpr double clear_prepare = 1.5;
+constexpr double arc_edge = 3.0;
+constexpr double probe_edge = 4.0;
+constexpr double probe_settle = 1.5;
+constexpr double capacitance_edge = 3.0;
+constexpr double leakage_from = 8.0;
+constexpr double leakage_stop = 10.0;
+// the largest time step: a search only needs the boundary within its resolution, and an arc's step
+// follows its window, so that a slow edge into a large load does not take small steps throughout
+constexpr double search_step = 0.02;
+constexpr double quiet_step = 0.02;
+
+double ramp(const Settings& s, double slew_ns) { return slew_ns * 100.0 / (s.slew_upper - s.slew_lower); }
+
+// the waveforms of a flop's inputs, built edge by edge
+class Waves {
+public:
+    Waves(const FlopPins& pins, bool data) : pins_(&pins) {
+        levels_[pins.flop.next_state] = data;
+        levels_[pins.flop.clock] = pins.idle;
+        if (!pins.flop.clear.empty()) levels_[pins.flop.clear] = pins.inactive;
+        for (const auto& [pin, level] : levels_) waves_[pin] = Wave{pin, level, {}};
+    }
+
+    // an edge where the level changes
+    void set(const std::string& pin, bool level, double time_ns, double slew_ns) {
+        if (levels_.at(pin) == level) return;
+        waves_[pin].edges.push_back({time_ns, level, slew_ns});
+        levels_[pin] = level;
+    }
+
+    // clocks the data in, so that the flop holds it
+    void load(double slew_ns, bool back_to_idle) {
+        set(pins_->flop.clock, !pins_->idle, load_edge, slew_ns);
+        if (back_to_idle) set(pins_->flop.clock, pins_->idle, idle_edge, slew_ns);
+    }
+
+    std::vector<Wave> waves() const {
+        std::vector<Wave> all;
+        for (const auto& [pin, wave] : waves_) all.push_back(wave);
+        return all;
+    }
+
+private:
+    const FlopPins* pins_;
+    std::map<std::string, bool> levels_;
+    std::map<std::string, Wave> waves_;
+};
+
+// what a probe's flop should hold at the end
+bool expected_state(const ProbeCase& c) {
+    switch (c.probe) {
+    case Probe::setup:
+        return c.rise;
+    case Probe::hold:
+        return !c.rise;
+    case Probe::removal:
+    case Probe::clear_pulse:
+        return false;
+    default:
+        return true;
+    }
+}
+
+double settle_check(const Settings& s, const Corner& corner, double final_v, bool expected, const std::string& what) {
+    const double tolerance = corner.vdd * s.settled_pct / 100.0;
+    const double rail = expected ? corner.vdd : 0.0;
+    if (std::fabs(final_v - rail) > tolerance) {
+        throw Error("", 0, what + ": the output ends at " + significant(final_v, 6) + " V, not within " +
+                               significant(s.settled_pct, 6) + " % of " + significant(rail, 6) + " V");
+    }
+    return final_v;
+}
+
+Table empty_table(size_t rows, size_t columns) { return Table(rows, std::vector<double>(columns, 0.0)); }
+
+std::string probe_name(const ProbeCase& c) {
+    static const char* names[] = {"setup", "hold", "recovery", "removal", "idle_pulse", "active_pulse", "clear_pulse"};
+    return std::string(names[static_cast<int>(c.probe)]) + (c.rise ? "_rise" : "_fall");
+}
+
+}
+
+FlopPins flop_pins(const Cell& cell) {
+    FlopPins pins;
+    pins.flop = cell.flop;
+    pins.idle = cell.flop.falling;
+    pins.inactive = cell.flop.clear_low;
+    for (const Output& o : cell.outputs) {
+        if (o.function.liberty() == "IQ") {
+            pins.output = o.pin;
+            pins.output_inverted = false;
+            return pins;
+        }
+    }
+    for (const Output& o : cell.outputs) {
+        if (o.function.liberty() == "IQN") {
+            pins.output = o.pin;
+            pins.output_inverted = true;
+            return pins;
+        }
+    }
+    throw Error("", 0, "flop " + cell.name + " has no output IQ or IQN");
+}
+
+double probe_event_ns(const ProbeCase& c, double offset_ns) {
+    return c.probe == Probe::idle_pulse ? probe_edge + offset_ns : probe_edge;
+}
+
+Scenario probe_scenario(const FlopPins& pins, const Settings& s, const ProbeCase& c, double offset_ns, double load_pf) {
+    const std::string& data = pins.flop.next_state;
+    const std::string& clock = pins.flop.clock;
+    const std::string& clear = pins.flop.clear;
+    const bool active = !pins.idle;
+    const double reference = s.reference_slew_ns;
+    const double cs = c.constrained_ns, rs = c.related_ns;
+    const bool clears = c.probe == Probe::recovery || c.probe == Probe::removal || c.probe == Probe::clear_pulse;
+    if (clears && clear.empty()) throw Error("", 0, "a " + probe_name(c) + " probe needs a clear pin");
+
+    Waves w(pins, false);
+    double watch_slew = rs;
+    switch (c.probe) {
+    case Probe::setup:
+        w = Waves(pins, !c.rise);
+        w.load(reference, true);
+        w.set(data, c.rise, probe_edge - offset_ns, cs);
+        w.set(clock, active, probe_edge, rs);
+        break;
+    case Probe::hold:
+        w = Waves(pins, c.rise);
+        w.load(reference, true);
+        w.set(data, !c.rise, data_prepare, reference);
+        w.set(clock, active, probe_edge, rs);
+        w.set(data, c.rise, probe_edge + offset_ns, cs);
+        break;
+    case Probe::recovery:
+    case Probe::removal:
+        w.load(reference, true);
+        w.set(data, true, data_prepare, reference);
+        w.set(clear, !pins.inactive, clear_prepare, reference);
+        w.set(clear, pins.inactive, probe_edge + (c.probe == Probe::recovery ? -offset_ns : offset_ns), cs);
+        w.set(clock, active, probe_edge, rs);
+        break;
+    case Probe::idle_pulse:
+        w.load(reference, false);
+        w.set(data, true, data_prepare, reference);
+        w.set(clock, pins.idle, probe_edge, cs);
+        w.set(clock, active, probe_edge + offset_ns, cs);
+        watch_slew = cs;
+        break;
+    case Probe::active_pulse:
+        w.load(reference, true);
+        w.set(data, true, data_prepare, reference);
+        w.set(clock, active, probe_edge, cs);
+        w.set(clock, pins.idle, probe_edge + offset_ns, cs);
+        watch_slew = cs;
+        break;
+    case Probe::clear_pulse:
+        w = Waves(pins, true);
+        w.load(reference, true);
+        w.set(clear, !pins.inactive, probe_edge, cs);
+        w.set(clear, pins.inactive, probe_edge + offset_ns, cs);
+        watch_slew = cs;
+        break;
+    }
+    Scenario scenario;
+    scenario.waves = w.waves();
+    scenario.output = pins.output;
+    scenario.load_pf = load_pf;
+    scenario.watch = true;
+    scenario.watch_from_ns = probe_event_ns(c, offset_ns) - ramp(s, watch_slew) / 2;
+    // a removal watches for the capture that it must prevent
+    const bool moves_to = c.probe == Probe::removal ? true : expected_state(c);
+    scenario.watch_rising = moves_to != pins.output_inverted;
+    scenario.stop_ns = probe_edge + std::max(offset_ns, 0.0) + ramp(s, std::max(cs, rs)) + probe_settle;
+    scenario.max_step_ns = search_step;
+    return scenario;
+}
+
+bool probe_passes(const FlopPins& pins, const Settings& s, const Corner& corner, const ProbeCase& c, double offset_ns,
+                  const Observation& o, double reference_delay_ns, double& delay_ns) {
+    const bool expected = expected_state(c) != pins.output_inverted;
+    const double tolerance = corner.vdd * s.settled_pct / 100.0;
+    const double rail = expected ? corner.vdd : 0.0;
+    const double other = expected ? 0.0 : corner.vdd;
+    bool right = false;
+    if (std::fabs(o.final_v - rail) <= tolerance) {
+        right = true;
+    } else if (std::fabs(o.final_v - other) > tolerance) {
+        throw Error("", 0, probe_name(c) + " at " + significant(offset_ns, 6) + " ns: the output ends at " +
+                               significant(o.final_v, 6) + " V, between its rails");
+    }
+    delay_ns = o.crossed ? o.cross_ns - probe_event_ns(c, offset_ns) : 0.0;
+    if (c.probe == Probe::removal) return right && !o.crossed;
+    return right && o.crossed && delay_ns <= reference_delay_ns * (1.0 + s.constraints.push_out_pct / 100.0);
+}
+
+void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell, const std::string& netlist,
+                       const std::vector<std::string>& ports, const std::string& runs, int jobs, CellModel& model) {
+    const FlopPins pins = flop_pins(cell);
+    const Flop& f = cell.flop;
+    const bool has_clear = !f.clear.empty();
+    const double vdd = corner.vdd;
+    const double reference = s.reference_slew_ns;
+    const size_t slews = s.slews_ns.size(), loads = s.loads_pf.size();
+
+    std::vector<Job> work;
+    auto deck = [&](const std::string& folder, const std::string& title, const std::vector<Scenario>& scenarios) {
+        work.push_back({runs + "/" + folder, scenario_deck(s, corner, netlist, ports, cell.name, title, scenarios)});
+        return work.size() - 1;
+    };
+
+    // clock and clear arcs: one deck per output, input transition and edge, stepping through the loads
+    struct ArcDeck {
+        size_t job;
+        size_t output;  // into cell.outputs
+        bool clear;
+        size_t slew;
+        bool rises;     // the output's edge
+        std::vector<double> windows_ns;
+        std::vector<Scenario> scenarios;
+    };
+    std::vector<ArcDeck> arc_decks;
+    for (size_t o = 0; o < cell.outputs.size(); ++o) {
+        const Output& output = cell.outputs[o];
+        const bool inverted = output.function.liberty() == "IQN";
+        for (size_t i = 0; i < slews; ++i) {
+            const double slew = s.slews_ns[i];
+            for (int event = 0; event < (has_clear ? 3 : 2); ++event) {
+                const bool clear = event == 2;
+                const bool state = clear ? false : event == 0;  // what the flop holds after the edge
+                std::vector<Scenario> scenarios;
+                std::vector<double> windows;
+                for (size_t j = 0; j < loads; ++j) {
+                    Waves w(pins, clear ? true : !state);
+                    w.load(reference, true);
+                    if (clear) {
+                        w.set(f.clear, !pins.inactive, arc_edge, slew);
+                    } else {
+                        w.set(f.next_state, state, data_prepare, reference);
+                        w.set(f.clock, !pins.idle, arc_edge, slew);
+                    }
+                    const double window = ramp(s, slew) + s.settle_ns + s.settle_ns_per_pf * s.loads_pf[j];
+                    Scenario sc;
+                    sc.waves = w.waves();
+                    sc.output = output.pin;
+                    sc.load_pf = s.loads_pf[j];
+                    sc.watch_from_ns = arc_edge - ramp(s, slew) / 2;
+                    sc.watch_rising = state != inverted;
+                    sc.stop_ns = arc_edge + window;
+                    sc.max_step_ns = std::clamp(window / 400, 0.005, 0.05);
+                    sc.integrals = {{"vvdd", sc.watch_from_ns, sc.stop_ns, false}};
+                    scenarios.push_back(sc);
+                    windows.push_back(window + ramp(s, slew) / 2);
+                }
+                const std::string name = output.pin + (clear ? "_from_" + f.clear : "_from_" + f.clock) +
+                                         (state != inverted ? "_rise" : "_fall") + "_slew" + std::to_string(i);
+                const size_t job = deck("arcs/" + name, "aslew char: " + cell.name + " " + name + ", " + corner.name, scenarios);
+                arc_decks.push_back({job, o, clear, i, state != inverted, windows, scenarios});
+            }
+        }
+    }
+
+    // pin capacitance in every state of the other inputs
+    std::vector<std::string> inputs = {f.next_state, f.clock};
+    if (has_clear) inputs.push_back(f.clear);
+    std::map<std::string, size_t> capacitance_job;
+    std::map<std::string, std::vector<Scenario>> capacitance_scenarios;
+    const double edge_half = ramp(s, reference) / 2;
+    for (const std::string& pin : inputs) {
+        std::vector<std::string> others;
+        for (const std::string& p : inputs) if (p != pin) others.push_back(p);
+        std::vector<Scenario> scenarios;
+        for (unsigned state = 0; state < (1u << others.size()); ++state) {
+            Waves w(pins, false);
+            w.load(reference, true);
+            std::map<std::string, bool> levels = {{pin, false}};
+            for (size_t k = 0; k < others.size(); ++k) levels[others[k]] = (state >> k) & 1u;
+            w.set(f.clock, levels.at(f.clock), clock_prepare, reference);
+            w.set(f.next_state, levels.at(f.next_state), data_prepare, reference);
+            if (has_clear) w.set(f.clear, levels.at(f.clear), clear_prepare, reference);
+            w.set(pin, true, capacitance_edge, reference);
+            w.set(pin, false, capacitance_edge + 1.0, reference);
+            Scenario sc;
+            sc.waves = w.waves();
+            sc.output = pins.output;
+            sc.load_pf = s.reference_load_pf;
+            sc.watch = false;
+            sc.stop_ns = capacitance_edge + 2.0;
+            sc.max_step_ns = quiet_step;
+            sc.integrals = {{"vpin_" + pin, capacitance_edge - edge_half, capacitance_edge + 1.0 - edge_half, false},
+                            {"vpin_" + pin, capacitance_edge + 1.0 - edge_half, sc.stop_ns, false}};
+            scenarios.push_back(sc);
+        }
+        capacitance_scenarios[pin] = scenarios;
+        capacitance_job[pin] = deck("capacitance/" + pin, "aslew char: " + cell.name + " capacitance of " + pin, scenarios);
+    }
+
+    // leakage: every input state, and each stored state the clear allows
+    struct State {
+        std::map<std::string, bool> levels;
+        bool stored;
+    };
+    std::vector<State> states;
+    for (unsigned v = 0; v < (1u << inputs.size()); ++v) {
+        State st;
+        for (size_t k = 0; k < inputs.size(); ++k) st.levels[inputs[k]] = (v >> k) & 1u;
+        const bool clearing = has_clear && st.levels.at(f.clear) != pins.inactive;
+        for (const bool stored : {false, true}) {
+            if (clearing && stored) continue;
+            st.stored = stored;
+            states.push_back(st);
+        }
+    }
+    std::vector<Scenario> leakage_scenarios;
+    for (const State& st : states) {
+        Waves w(pins, st.stored);
+        w.load(reference, true);
+        w.set(f.clock, st.levels.at(f.clock), clock_prepare, reference);
+        w.set(f.next_state, st.levels.at(f.next_state), data_prepare, reference);
+        if (has_clear) w.set(f.clear, st.levels.at(f.clear), clear_prepare, reference);
+        Scenario sc;
+        sc.waves = w.waves();
+        sc.output = pins.output;
+        sc.load_pf = s.reference_load_pf;
+        sc.watch = false;
+        sc.stop_ns = leakage_stop;
+        sc.max_step_ns = quiet_step;
+        sc.integrals = {{"vvdd", leakage_from, leakage_stop, true}};
+        leakage_scenarios.push_back(sc);
+    }
+    const size_t leakage_job = deck("leakage", "aslew char: leakage of " + cell.name, leakage_scenarios);
+
+    std::cerr << "aslew char: " << cell.name << ": " << work.size() << " ngspice runs for arcs, capacitance and leakage\n";
+    const std::vector<Outcome> outcomes = run_all(work, jobs);
+
+    // leakage
+    const std::vector<Observation> leaks =
+        parse_scenarios(outcomes[leakage_job].log, outcomes[leakage_job].log_path, leakage_scenarios);
+    std::vector<double> powers;
+    for (size_t k = 0; k < states.size(); ++k) {
+        std::string when;
+        for (const std::string& pin : inputs) when += (when.empty() ? "" : "&") + std::string(states[k].levels.at(pin) ? "" : "!") + pin;
+        when += "&" + std::string(states[k].stored != pins.output_inverted ? "" : "!") + pins.output;
+        const double power = -vdd * leaks[k].integrals[0] * 1e12;
+        model.leakage.push_back({when, power});
+        powers.push_back(power);
+    }
+    const double leakage_pw = mean(powers);
+
+    // capacitance: the greatest over the other inputs' states
+    for (PinModel& pin : model.pins) {
+        if (!pin.input) continue;
+        const size_t job = capacitance_job.at(pin.name);
+        const auto observed = parse_scenarios(outcomes[job].log, outcomes[job].log_path, capacitance_scenarios.at(pin.name));
+        std::vector<Point> points;
+        for (const Observation& o : observed) {
+            Point p;
+            p.input_rise_pf = -o.integrals[0] / vdd * 1e12;
+            p.input_fall_pf = o.integrals[1] / vdd * 1e12;
+            if (!(p.input_rise_pf > 0) || !(p.input_fall_pf > 0)) {
+                throw Error(outcomes[job].log_path, 0, "the charge into " + pin.name + " has the wrong sign");
+            }
+            points.push_back(p);
+        }
+        const Point worst = worst_of(points);
+        pin.rise_capacitance = worst.input_rise_pf;
+        pin.fall_capacitance = worst.input_fall_pf;
+    }
+
+    // arcs
+    std::map<std::pair<size_t, bool>, size_t> arc_index;  // output, clear
+    for (size_t o = 0; o < cell.outputs.size(); ++o) {
+        const bool inverted = cell.outputs[o].function.liberty() == "IQN";
+        for (const bool clear : {false, true}) {
+            if (clear && !has_clear) continue;
+            ArcTables a;
+            a.input = clear ? f.clear : f.clock;
+            a.output = cell.outputs[o].pin;
+            if (clear) {
+                a.type = inverted ? "preset" : "clear";
+                a.sense = (inverted == f.clear_low) ? "negative_unate" : "positive_unate";
+            } else {
+                a.type = f.falling ? "falling_edge" : "rising_edge";
+                a.sense = "non_unate";
+            }
+            const bool rises = !clear || inverted;
+            const bool falls = !clear || !inverted;
+            if (rises) a.cell_rise = a.rise_transition = a.rise_power = empty_table(slews, loads);
+            if (falls) a.cell_fall = a.fall_transition = a.fall_power = empty_table(slews, loads);
+            arc_index[{o, clear}] = model.arcs.size();
+            model.arcs.push_back(a);
+        }
+    }
+    for (const ArcDeck& d : arc_decks) {
+        const Outcome& out = outcomes[d.job];
+        const auto observed = parse_scenarios(out.log, out.log_path, d.scenarios);
+        ArcTables& a = model.arcs[arc_index.at({d.output, d.clear})];
+        for (size_t j = 0; j < loads; ++j) {
+            const Observation& o = observed[j];
+            const std::string what = out.log_path + ": point " + std::to_string(j);
+            if (!o.crossed || !o.has_slew) throw Error(out.log_path, 0, "point " + std::to_string(j) + ": the output did not switch");
+            settle_check(s, corner, o.final_v, d.rises, what);
+            const double load = s.loads_pf[j] * 1e-12;
+            const double energy = (-vdd * o.integrals[0] - (d.rises ? load * vdd * vdd : 0.0)) * 1e12 -
+                                  leakage_pw * d.windows_ns[j] * 1e-9;
+            (d.rises ? a.cell_rise : a.cell_fall)[d.slew][j] = o.cross_ns - arc_edge;
+            (d.rises ? a.rise_transition : a.fall_transition)[d.slew][j] = o.slew_ns;
+            (d.rises ? a.rise_power : a.fall_power)[d.slew][j] = energy;
+        }
+    }
+
+    // constraints, all searches stepping together
+    struct Running {
+        ProbeCase c;
+        Search search;
+        size_t row, column;
+        double reference_delay = 0;
+        bool first = true;
+    };
+    std::vector<Running> searches;
+    const auto& cslews = s.constraints.slews_ns;
+    const Constraints& limits = s.constraints;
+    for (size_t i = 0; i < cslews.size(); ++i) {
+        for (size_t j = 0; j < cslews.size(); ++j) {
+            for (const bool rise : {true, false}) {
+                searches.push_back({{Probe::setup, rise, cslews[i], cslews[j]}, Search(limits.lowest_ns, limits.highest_ns, limits.resolution_ns), i, j});
+                searches.push_back({{Probe::hold, rise, cslews[i], cslews[j]}, Search(limits.lowest_ns, limits.highest_ns, limits.resolution_ns), i, j});
+            }
+            if (has_clear) {
+                const bool release = f.clear_low;
+                searches.push_back({{Probe::recovery, release, cslews[i], cslews[j]}, Search(limits.lowest_ns, limits.highest_ns, limits.resolution_ns), i, j});
+                searches.push_back({{Probe::removal, release, cslews[i], cslews[j]}, Search(limits.lowest_ns, limits.highest_ns, limits.resolution_ns), i, j});
+            }
+        }
+        // a pulse's width can't be negative, and the shortest one tried is one step
+        searches.push_back({{Probe::idle_pulse, true, cslews[i], cslews[i]}, Search(limits.resolution_ns, limits.highest_ns, limits.resolution_ns), i, 0});
+        searches.push_back({{Probe::active_pulse, true, cslews[i], cslews[i]}, Search(limits.resolution_ns, limits.highest_ns, limits.resolution_ns), i, 0});
+        if (has_clear) {
+            searches.push_back({{Probe::clear_pulse, true, cslews[i], cslews[i]}, Search(limits.resolution_ns, limits.highest_ns, limits.resolution_ns), i, 0});
+        }
+    }
+    std::cerr << "aslew char: " << cell.name << ": " << searches.size() << " constraint searches\n";
+    for (int round = 0; ; ++round) {
+        std::map<std::string, std::vector<size_t>> groups;  // probe name to searches
+        for (size_t k = 0; k < searches.size(); ++k) {
+            if (!searches[k].search.done()) groups[probe_name(searches[k].c)].push_back(k);
+        }
+        if (groups.empty()) break;
+        std::vector<Job> batch;
+        std::vector<std::vector<Scenario>> batch_scenarios;
+        std::vector<std::vector<size_t>> members;
+        for (const auto& [name, list] : groups) {
+            std::vector<Scenario> scenarios;
+            for (size_t k : list) {
+                scenarios.push_back(probe_scenario(pins, s, searches[k].c, searches[k].search.next(), s.reference_load_pf));
+            }
+            const std::string folder = runs + "/search/round" + std::to_string(round) + "_" + name;
+            batch.push_back({folder, scenario_deck(s, corner, netlist, ports, cell.name,
+                                                   "aslew char: " + cell.name + " " + name + ", round " + std::to_string(round), scenarios)});
+            batch_scenarios.push_back(scenarios);
+            members.push_back(list);
+        }
+        const std::vector<Outcome> results = run_all(batch, jobs);
+        for (size_t b = 0; b < batch.size(); ++b) {
+            const auto observed = parse_scenarios(results[b].log, results[b].log_path, batch_scenarios[b]);
+            for (size_t m = 0; m < members[b].size(); ++m) {
+                Running& r = searches[members[b][m]];
+                const double offset = r.search.next();
+                const std::string what = results[b].log_path + ": " + probe_name(r.c) + " at transitions " +
+                                         significant(r.c.constrained_ns, 6) + " and " + significant(r.c.related_ns, 6) + " ns";
+                try {
+                    double delay = 0;
+                    const double reference_delay = r.first ? INFINITY : r.reference_delay;
+                    const bool passed = probe_passes(pins, s, corner, r.c, offset, observed[m], reference_delay, delay);
+                    if (r.first) r.reference_delay = delay;
+                    r.first = false;
+                    r.search.report(passed);
+                } catch (const Error& e) {
+                    throw Error(what, 0, e.what());
+                }
+            }
+        }
+    }
+
+    // constraint tables
+    const size_t n = cslews.size();
+    auto table_of = [&](Probe probe, bool rise) {
+        Table t = empty_table(n, n);
+        bool any = false;
+        for (const Running& r : searches) {
+            if (r.c.probe != probe || r.c.rise != rise) continue;
+            any = true;
+            const double value = r.search.result();
+            if (r.c.probe == Probe::idle_pulse || r.c.probe == Probe::active_pulse || r.c.probe == Probe::clear_pulse) {
+                for (size_t j = 0; j < n; ++j) t[r.row][j] = value;
+            } else {
+                t[r.row][r.column] = value;
+            }
+        }
+        if (!any) throw Error("", 0, "no " + probe_name({probe, rise, 0, 0}) + " search");
+        return t;
+    };
+    const std::string suffix = f.falling ? "_falling" : "_rising";
+    model.constraints.push_back({f.next_state, f.clock, "setup" + suffix, table_of(Probe::setup, true), table_of(Probe::setup, false)});
+    model.constraints.push_back({f.next_state, f.clock, "hold" + suffix, table_of(Probe::hold, true), table_of(Probe::hold, false)});
+    // a falling-edge flop's idle pulse is its clock's high pulse
+    const Table idle = table_of(Probe::idle_pulse, true), busy = table_of(Probe::active_pulse, true);
+    model.constraints.push_back({f.clock, f.clock, "min_pulse_width", pins.idle ? idle : busy, pins.idle ? busy : idle});
+    if (has_clear) {
+        const Table recovery = table_of(Probe::recovery, f.clear_low), removal = table_of(Probe::removal, f.clear_low);
+        model.constraints.push_back({f.clear, f.clock, "recovery" + suffix, f.clear_low ? recovery : Table{}, f.clear_low ? Table{} : recovery});
+        model.constraints.push_back({f.clear, f.clock, "removal" + suffix, f.clear_low ? removal : Table{}, f.clear_low ? Table{} : removal});
+        const Table pulse = table_of(Probe::clear_pulse, true);
+        model.constraints.push_back({f.clear, f.clear, "min_pulse_width", f.clear_low ? Table{} : pulse, f.clear_low ? pulse : Table{}});
+    }
+}
+
+}

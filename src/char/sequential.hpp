@@ -1,0 +1,48 @@
+#pragma once
+
+#include "char/library.hpp"
+#include "char/scenario.hpp"
+
+#include <string>
+#include <vector>
+
+namespace aslew::chr {
+
+// what a constraint search varies: the offset between two edges, or a pulse's width
+enum class Probe { setup, hold, recovery, removal, idle_pulse, active_pulse, clear_pulse };
+
+struct ProbeCase {
+    Probe probe = Probe::setup;
+    bool rise = true;        // the constrained pin's edge, or the data that a pulse captures
+    double constrained_ns = 0;
+    double related_ns = 0;
+};
+
+// the flop's pins and the levels that matter
+struct FlopPins {
+    Flop flop;
+    std::string output;       // the output watched in searches, Q or QN
+    bool output_inverted = false;
+    bool idle = false;        // the clock's level before its active edge
+    bool inactive = true;     // the clear's level while it does not clear
+};
+
+FlopPins flop_pins(const Cell& cell);
+
+// a transient that tries one offset or width of a constraint, with the output loaded by load_pf
+Scenario probe_scenario(const FlopPins& pins, const Settings& settings, const ProbeCase& c, double offset_ns,
+                        double load_pf);
+
+// the time of the edge that a probe's output answers
+double probe_event_ns(const ProbeCase& c, double offset_ns);
+
+// whether the output did what the probe asks, no later than the push-out beyond the reference
+// delay; an output that ends between its rails is an Error
+bool probe_passes(const FlopPins& pins, const Settings& settings, const Corner& corner, const ProbeCase& c,
+                  double offset_ns, const Observation& o, double reference_delay_ns, double& delay_ns);
+
+// every table of a flop, from its runs below `runs`
+void characterise_flop(const Settings& settings, const Corner& corner, const Cell& cell, const std::string& netlist,
+                       const std::vector<std::string>& ports, const std::string& runs, int jobs, CellModel& model);
+
+}
