@@ -145,9 +145,11 @@ does not reach the rail. The constraint tables have their own input
 transitions, four points of the grid from 10 ps to 640 ps.
 
 Pin capacitance is the greatest charge over swing over the states of the
-other inputs. Leakage is the mean supply current over the last 2 ns of a 10 ns
-run in each input state, with the flop holding each state that the clear
-allows, and the ``when`` of each entry names the inputs and Q.
+other inputs. Leakage is measured in each input state, with the flop holding
+each state that the clear allows, and the ``when`` of each entry names the
+inputs and Q. It is the mean supply current over the last 10 µs of a 100 µs
+run, because a node between two devices that are both off settles only
+through leakage, which takes microseconds.
 
 Every value that a run prints is read strictly. A line that is not a number,
 a missing value, a duplicate, or any ngspice line that reports an error or a

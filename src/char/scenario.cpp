@@ -66,7 +66,12 @@ std::string scenario_deck(const Settings& settings, const Corner& corner, const 
     auto has = [&](const std::string& p) { return std::find(ports.begin(), ports.end(), p) != ports.end(); };
     const Scenario& first = scenarios.front();
     for (const Scenario& s : scenarios) {
-        if (s.output != first.output) throw Error("", 0, title + ": the scenarios of one deck load different outputs");
+        if (s.output != first.output || s.also_loaded != first.also_loaded) {
+            throw Error("", 0, title + ": the scenarios of one deck load different outputs");
+        }
+        for (const std::string& pin : s.also_loaded) {
+            if (!has(pin) || pin == s.output) throw Error(netlist, 0, "subckt " + cell + " has no other output " + pin);
+        }
         if (!has(s.output)) throw Error(netlist, 0, "subckt " + cell + " has no port " + s.output);
         if (s.waves.size() != first.waves.size()) throw Error("", 0, title + ": the scenarios drive different pins");
         for (size_t w = 0; w < s.waves.size(); ++w) {
@@ -94,6 +99,9 @@ std::string scenario_deck(const Settings& settings, const Corner& corner, const 
     for (const std::string& p : ports) deck << " " << p;
     deck << " " << cell << "\n";
     deck << "cload " << first.output << " 0 " << significant(first.load_pf * 1e-12, 9) << "\n";
+    for (const std::string& pin : first.also_loaded) {
+        deck << "cload_" << pin << " " << pin << " 0 " << significant(first.load_pf * 1e-12, 9) << "\n";
+    }
     deck << ".control\nset num_threads=1\n";
     for (size_t k = 0; k < scenarios.size(); ++k) {
         const Scenario& s = scenarios[k];
@@ -101,6 +109,7 @@ std::string scenario_deck(const Settings& settings, const Corner& corner, const 
             deck << "alter @vpin_" << w.pin << "[pwl] = [ " << pwl(w, vdd, settings.slew_lower, settings.slew_upper) << " ]\n";
         }
         deck << "alter cload " << significant(s.load_pf * 1e-12, 9) << "\n";
+        for (const std::string& pin : s.also_loaded) deck << "alter cload_" << pin << " " << significant(s.load_pf * 1e-12, 9) << "\n";
         double shortest = 1e9;
         for (const Wave& w : s.waves) {
             for (const Edge& e : w.edges) shortest = std::min(shortest, ramp_ns(e.slew_ns, settings.slew_lower, settings.slew_upper));

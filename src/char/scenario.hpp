@@ -33,6 +33,7 @@ struct Scenario {
     std::vector<Wave> waves;
     std::string output;
     double load_pf = 0;
+    std::vector<std::string> also_loaded;  // other outputs with the same load
     bool watch = true;           // measure the output's first crossing after watch_from_ns
     double watch_from_ns = 0;
     bool watch_rising = true;

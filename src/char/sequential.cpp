@@ -25,8 +25,11 @@ constexpr double arc_edge = 3.0;
 constexpr double probe_edge = 4.0;
 constexpr double probe_settle = 1.5;
 constexpr double capacitance_edge = 3.0;
-constexpr double leakage_from = 8.0;
-constexpr double leakage_stop = 10.0;
+// Nodes between two devices that are both off settle only through leakage, over microseconds, so
+// the leakage is the mean over the last 10 us of 100 us, with large steps once the edges are past.
+constexpr double leakage_from = 90000.0;
+constexpr double leakage_stop = 100000.0;
+constexpr double leakage_step = 2000.0;
 // the largest time step: a search only needs the boundary within its resolution, and an arc's step
 // follows its window, so that a slow edge into a large load does not take small steps throughout
 constexpr double search_step = 0.02;
@@ -101,6 +104,49 @@ std::string probe_name(const ProbeCase& c) {
     return std::string(names[static_cast<int>(c.probe)]) + (c.rise ? "_rise" : "_fall");
 }
 
+}
+
+// the outputs that an arc's run loads as much as its own, since signoff's arcs check loads them alike
+std::vector<std::string> other_outputs(const Cell& cell, const Output& output) {
+    std::vector<std::string> others;
+    for (const Output& o : cell.outputs) if (o.pin != output.pin) others.push_back(o.pin);
+    return others;
+}
+
+size_t slowest(const std::vector<double>& delays) {
+    if (delays.empty()) throw Error("", 0, "no delays to pick the slowest of");
+    size_t worst = 0;
+    for (size_t k = 1; k < delays.size(); ++k) if (delays[k] > delays[worst]) worst = k;
+    return worst;
+}
+
+Scenario arc_scenario(const FlopPins& pins, const Settings& s, const Output& output, const std::vector<std::string>& others,
+                      bool clear, bool state, double slew_ns, double load_pf, const Side& side) {
+    const Flop& f = pins.flop;
+    const bool inverted = output.function.liberty() == "IQN";
+    const double reference = s.reference_slew_ns;
+    Waves w(pins, clear ? true : !state);
+    w.load(reference, true);
+    if (clear) {
+        w.set(f.clock, side.clock, clock_prepare, reference);
+        w.set(f.next_state, side.data, data_prepare, reference);
+        w.set(f.clear, !pins.inactive, arc_edge, slew_ns);
+    } else {
+        w.set(f.next_state, state, data_prepare, reference);
+        w.set(f.clock, !pins.idle, arc_edge, slew_ns);
+    }
+    const double window = ramp(s, slew_ns) + s.settle_ns + s.settle_ns_per_pf * load_pf;
+    Scenario sc;
+    sc.waves = w.waves();
+    sc.output = output.pin;
+    sc.load_pf = load_pf;
+    for (const std::string& pin : others) sc.also_loaded.push_back(pin);
+    sc.watch_from_ns = arc_edge - ramp(s, slew_ns) / 2;
+    sc.watch_rising = state != inverted;
+    sc.stop_ns = arc_edge + window;
+    sc.max_step_ns = std::clamp(window / 400, 0.005, 0.05);
+    sc.integrals = {{"vvdd", sc.watch_from_ns, sc.stop_ns, false}};
+    return sc;
 }
 
 FlopPins flop_pins(const Cell& cell) {
@@ -243,6 +289,35 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
         std::vector<Scenario> scenarios;
     };
     std::vector<ArcDeck> arc_decks;
+    // a clear acts fastest with some levels of the clock and data, so its tables take the slowest
+    std::vector<Side> clear_sides(cell.outputs.size(), Side{pins.idle, true});
+    if (has_clear) {
+        std::vector<Job> probes;
+        std::vector<std::vector<Scenario>> probe_scenarios;
+        const std::vector<Side> sides = {{false, false}, {false, true}, {true, false}, {true, true}};
+        for (const Output& output : cell.outputs) {
+            std::vector<Scenario> scenarios;
+            for (const Side& side : sides) {
+                scenarios.push_back(arc_scenario(pins, s, output, other_outputs(cell, output), true, false, reference, s.reference_load_pf, side));
+            }
+            probes.push_back({runs + "/arcs/" + output.pin + "_from_" + f.clear + "_sides",
+                              scenario_deck(s, corner, netlist, ports, cell.name,
+                                            "aslew char: " + cell.name + " " + output.pin + " from " + f.clear + " in each side state",
+                                            scenarios)});
+            probe_scenarios.push_back(scenarios);
+        }
+        const std::vector<Outcome> results = run_all(probes, jobs);
+        for (size_t o = 0; o < cell.outputs.size(); ++o) {
+            const auto observed = parse_scenarios(results[o].log, results[o].log_path, probe_scenarios[o]);
+            std::vector<double> delays;
+            for (const Observation& ob : observed) {
+                if (!ob.crossed) throw Error(results[o].log_path, 0, "the clear does not switch " + cell.outputs[o].pin);
+                delays.push_back(ob.cross_ns - arc_edge);
+            }
+            clear_sides[o] = sides[slowest(delays)];
+        }
+    }
+
     for (size_t o = 0; o < cell.outputs.size(); ++o) {
         const Output& output = cell.outputs[o];
         const bool inverted = output.function.liberty() == "IQN";
@@ -254,26 +329,8 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
                 std::vector<Scenario> scenarios;
                 std::vector<double> windows;
                 for (size_t j = 0; j < loads; ++j) {
-                    Waves w(pins, clear ? true : !state);
-                    w.load(reference, true);
-                    if (clear) {
-                        w.set(f.clear, !pins.inactive, arc_edge, slew);
-                    } else {
-                        w.set(f.next_state, state, data_prepare, reference);
-                        w.set(f.clock, !pins.idle, arc_edge, slew);
-                    }
-                    const double window = ramp(s, slew) + s.settle_ns + s.settle_ns_per_pf * s.loads_pf[j];
-                    Scenario sc;
-                    sc.waves = w.waves();
-                    sc.output = output.pin;
-                    sc.load_pf = s.loads_pf[j];
-                    sc.watch_from_ns = arc_edge - ramp(s, slew) / 2;
-                    sc.watch_rising = state != inverted;
-                    sc.stop_ns = arc_edge + window;
-                    sc.max_step_ns = std::clamp(window / 400, 0.005, 0.05);
-                    sc.integrals = {{"vvdd", sc.watch_from_ns, sc.stop_ns, false}};
-                    scenarios.push_back(sc);
-                    windows.push_back(window + ramp(s, slew) / 2);
+                    scenarios.push_back(arc_scenario(pins, s, output, other_outputs(cell, output), clear, state, slew, s.loads_pf[j], clear_sides[o]));
+                    windows.push_back(scenarios.back().stop_ns - scenarios.back().watch_from_ns);
                 }
                 const std::string name = output.pin + (clear ? "_from_" + f.clear : "_from_" + f.clock) +
                                          (state != inverted ? "_rise" : "_fall") + "_slew" + std::to_string(i);
@@ -347,7 +404,7 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
         sc.load_pf = s.reference_load_pf;
         sc.watch = false;
         sc.stop_ns = leakage_stop;
-        sc.max_step_ns = quiet_step;
+        sc.max_step_ns = leakage_step;
         sc.integrals = {{"vvdd", leakage_from, leakage_stop, true}};
         leakage_scenarios.push_back(sc);
     }
@@ -415,6 +472,10 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
         }
     }
     for (const ArcDeck& d : arc_decks) {
+        // the flop's state after the edge, from the watched output's edge
+        const bool state = d.rises != (cell.outputs[d.output].function.liberty() == "IQN");
+        int rising_outputs = 0;
+        for (const Output& output : cell.outputs) rising_outputs += (output.function.liberty() == "IQN") != state;
         const Outcome& out = outcomes[d.job];
         const auto observed = parse_scenarios(out.log, out.log_path, d.scenarios);
         ArcTables& a = model.arcs[arc_index.at({d.output, d.clear})];
@@ -424,7 +485,8 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
             if (!o.crossed || !o.has_slew) throw Error(out.log_path, 0, "point " + std::to_string(j) + ": the output did not switch");
             settle_check(s, corner, o.final_v, d.rises, what);
             const double load = s.loads_pf[j] * 1e-12;
-            const double energy = (-vdd * o.integrals[0] - (d.rises ? load * vdd * vdd : 0.0)) * 1e12 -
+            // every output carries the load, and each that ends high was charged from VDD
+            const double energy = (-vdd * o.integrals[0] - rising_outputs * load * vdd * vdd) * 1e12 -
                                   leakage_pw * d.windows_ns[j] * 1e-9;
             (d.rises ? a.cell_rise : a.cell_fall)[d.slew][j] = o.cross_ns - arc_edge;
             (d.rises ? a.rise_transition : a.fall_transition)[d.slew][j] = o.slew_ns;

@@ -29,6 +29,20 @@ struct FlopPins {
 
 FlopPins flop_pins(const Cell& cell);
 
+// the levels of the clock and data while a clear acts
+struct Side {
+    bool clock = false;
+    bool data = false;
+};
+
+// the index of the slowest delay; the first of equal ones
+size_t slowest(const std::vector<double>& delays);
+
+// a clock or clear edge that moves the flop to `state`, at one input transition and load on every output
+Scenario arc_scenario(const FlopPins& pins, const Settings& settings, const Output& output,
+                      const std::vector<std::string>& others, bool clear, bool state, double slew_ns, double load_pf,
+                      const Side& side);
+
 // a transient that tries one offset or width of a constraint, with the output loaded by load_pf
 Scenario probe_scenario(const FlopPins& pins, const Settings& settings, const ProbeCase& c, double offset_ns,
                         double load_pf);

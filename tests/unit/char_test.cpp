@@ -317,3 +317,10 @@ TEST_CASE("a measure that may fail marks no crossing, and any other failure void
         "aslew 0 cross 5.2e-09\naslew 0 slew 3e-11\naslew 0 final 1.2\naslew 0 integral0 \n";
     CHECK_THROWS_WITH(chr::parse_scenarios(failed_integral, "probe.log", {watched}), ContainsSubstring("probe.log:1: ngspice"));
 }
+
+TEST_CASE("the slowest side state of a clear is picked in either order", "[char]") {
+    CHECK(chr::slowest({0.21, 0.25}) == 1);
+    CHECK(chr::slowest({0.25, 0.21}) == 0);
+    CHECK(chr::slowest({0.2, 0.2, 0.3, 0.1}) == 2);
+    CHECK_THROWS(chr::slowest({}));
+}
