@@ -101,7 +101,11 @@ only, with ``dont_use``.
 Flip-flops
 ----------
 
-A cell with a ``flop`` entry in ``cells/char.toml`` is a flip-flop. Its
+A cell with a ``flop`` entry in ``cells/char.toml`` is a flip-flop. No
+flip-flop is in the library yet. The method has been run at typ on a
+hand-written netlist of asdff's planned circuit, and signoff's liberty, logic
+and arcs checks, in a configuration of kind models that named that netlist,
+passed every item at the grid points. Its
 outputs are ``IQ`` or ``IQN``, and the entry names the data pin, the clock
 with its edge and the clear with its active level. For every run, the flop
 first takes its starting state from a clock edge with ample setup.

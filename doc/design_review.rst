@@ -185,7 +185,7 @@ yet, so the rule each one sets stands in the part's row of
        every rise of EN gives a new P.
      - Icarus cases with a one-period EN low pulse, clock running and
        stopped, and the same on the extracted detector. Not built yet
-       (``plan:review:short_en_low``, ``plan:cell:asdff_clear``).
+       (``plan:review:short_en_low``, ``plan:cell:asdff``).
 
 Review of the tapless template
 ==============================
