@@ -72,6 +72,10 @@ private:
     std::map<std::string, Wave> waves_;
 };
 
+bool is_pulse(Probe probe) {
+    return probe == Probe::idle_pulse || probe == Probe::active_pulse || probe == Probe::clear_pulse;
+}
+
 // what a probe's flop should hold at the end
 bool expected_state(const ProbeCase& c) {
     switch (c.probe) {
@@ -505,24 +509,27 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
     std::vector<Running> searches;
     const auto& cslews = s.constraints.slews_ns;
     const Constraints& limits = s.constraints;
+    auto add = [&](Probe probe, bool rise, size_t i, size_t j) {
+        // a pulse's width can't be negative, and the shortest one tried is one step
+        const bool pulse = is_pulse(probe);
+        const double lowest = pulse ? limits.resolution_ns : limits.lowest_ns;
+        searches.push_back({{probe, rise, cslews[i], cslews[pulse ? i : j]},
+                            Search(lowest, limits.highest_ns, limits.resolution_ns), i, pulse ? 0 : j});
+    };
     for (size_t i = 0; i < cslews.size(); ++i) {
         for (size_t j = 0; j < cslews.size(); ++j) {
             for (const bool rise : {true, false}) {
-                searches.push_back({{Probe::setup, rise, cslews[i], cslews[j]}, Search(limits.lowest_ns, limits.highest_ns, limits.resolution_ns), i, j});
-                searches.push_back({{Probe::hold, rise, cslews[i], cslews[j]}, Search(limits.lowest_ns, limits.highest_ns, limits.resolution_ns), i, j});
+                add(Probe::setup, rise, i, j);
+                add(Probe::hold, rise, i, j);
             }
             if (has_clear) {
-                const bool release = f.clear_low;
-                searches.push_back({{Probe::recovery, release, cslews[i], cslews[j]}, Search(limits.lowest_ns, limits.highest_ns, limits.resolution_ns), i, j});
-                searches.push_back({{Probe::removal, release, cslews[i], cslews[j]}, Search(limits.lowest_ns, limits.highest_ns, limits.resolution_ns), i, j});
+                add(Probe::recovery, f.clear_low, i, j);
+                add(Probe::removal, f.clear_low, i, j);
             }
         }
-        // a pulse's width can't be negative, and the shortest one tried is one step
-        searches.push_back({{Probe::idle_pulse, true, cslews[i], cslews[i]}, Search(limits.resolution_ns, limits.highest_ns, limits.resolution_ns), i, 0});
-        searches.push_back({{Probe::active_pulse, true, cslews[i], cslews[i]}, Search(limits.resolution_ns, limits.highest_ns, limits.resolution_ns), i, 0});
-        if (has_clear) {
-            searches.push_back({{Probe::clear_pulse, true, cslews[i], cslews[i]}, Search(limits.resolution_ns, limits.highest_ns, limits.resolution_ns), i, 0});
-        }
+        add(Probe::idle_pulse, true, i, 0);
+        add(Probe::active_pulse, true, i, 0);
+        if (has_clear) add(Probe::clear_pulse, true, i, 0);
     }
     std::cerr << "aslew char: " << cell.name << ": " << searches.size() << " constraint searches\n";
     for (int round = 0; ; ++round) {
@@ -576,7 +583,7 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
             if (r.c.probe != probe || r.c.rise != rise) continue;
             any = true;
             const double value = r.search.result();
-            if (r.c.probe == Probe::idle_pulse || r.c.probe == Probe::active_pulse || r.c.probe == Probe::clear_pulse) {
+            if (is_pulse(r.c.probe)) {
                 for (size_t j = 0; j < n; ++j) t[r.row][j] = value;
             } else {
                 t[r.row][r.column] = value;
