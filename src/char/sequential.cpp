@@ -91,14 +91,13 @@ bool expected_state(const ProbeCase& c) {
     }
 }
 
-double settle_check(const Settings& s, const Corner& corner, double final_v, bool expected, const std::string& what) {
+void settle_check(const Settings& s, const Corner& corner, double final_v, bool expected, const std::string& what) {
     const double tolerance = corner.vdd * s.settled_pct / 100.0;
     const double rail = expected ? corner.vdd : 0.0;
     if (std::fabs(final_v - rail) > tolerance) {
         throw Error("", 0, what + ": the output ends at " + significant(final_v, 6) + " V, not within " +
                                significant(s.settled_pct, 6) + " % of " + significant(rail, 6) + " V");
     }
-    return final_v;
 }
 
 Table empty_table(size_t rows, size_t columns) { return Table(rows, std::vector<double>(columns, 0.0)); }
