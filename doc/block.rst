@@ -107,8 +107,8 @@ Pins
    the top and bottom. In the run below all 21 signal pins are on Metal3.
 
 Placement
-   Global placement is not timing driven, since the slices have no Liberty
-   yet. Detailed placement leaves no one-site gap. This OpenROAD does so by
+   The script reads the typ Liberty that ``make lib`` builds, but global
+   placement is not timing driven. Detailed placement leaves no one-site gap. This OpenROAD does so by
    itself when the library has no one-site spacer, and its
    ``-disallow_one_site_gaps`` option only warns that it is deprecated.
    ``check_placement`` confirms it. ``filler_placement`` then fills every gap

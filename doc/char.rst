@@ -225,9 +225,10 @@ These figures are from ``lib/aslew_typ.lib`` and ``lib/aslew_slow.lib`` as
 asdly's leakage hardly rises at slow because most of it is gate current
 through its long load devices, which falls with the lower supply.
 
-With all eight processors of the development machine, each corner takes
-13 s of wall time for 37 ngspice runs. CI's two processors take the time
-that its log prints after ``aslew char``.
+Each corner takes 37 ngspice runs. With all eight processors of the
+development machine, ``make lib`` took 13 s of wall time per corner. In a
+clean-clone run of ``.ci/run`` on two processors, typ took 40 s and slow 39 s,
+as its log prints after ``aslew char``.
 
 Checks
 ------
