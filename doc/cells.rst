@@ -417,6 +417,12 @@ A falling output of the B arc takes no charge from VDD in either cell, and
 the rising input pushes charge back into VDD through its capacitance to the
 supply. Its energy is therefore negative, and the pair has no ratio.
 
+The typ Liberty, interpolated at 60 ps and 4 fF, gives the same asswd delays
+within 0.3 ps and the same asdly A to Y delays within 0.2 ps. With the load's
+C V² added back to its internal energy for a rising output, it also gives the
+asswd energies within 0.01 fJ. This compares the bench with the separate runs
+of ``aslew char``.
+
 The area here is the LEF width times the row height of 3.78 µm. It is
 smaller than signoff's drawn bounding box in "Area against the kit", which
 includes the wells.
