@@ -184,7 +184,8 @@ Statements
        optionally followed by settings in parentheses with no spaces, such as
        ``Y(l=lc,w=wcn)``. The setting ``l`` is the gate length, which is Gat_a
        when left out, and ``w`` is the width of that one device, which is the
-       row's width when left out.
+       row's width when left out. A gate written ``-`` is a break, a column
+       with no device in this row, where the Activ ends on either side.
    * - ``pmos WIDTH D G D ... D``
      - The pmos row, written as the nmos row.
    * - ``gate NET COLUMN tK [PLACE]``
@@ -201,8 +202,9 @@ Statements
        points must share the same x or the same y.
    * - ``m2 NET X Y X Y ...``
      - A Metal2 wire, written as ``m1``.
-   * - ``via1 NET X Y``
-     - A Via1 cut with its Metal1 and Metal2 landings.
+   * - ``via1 NET X Y [horizontal]``
+     - A Via1 cut with its Metal1 and Metal2 landings. With ``horizontal``
+       the Metal2 landing lies along a horizontal Metal2 wire.
    * - ``pin NET vK tA [tB]``
      - A vertical Metal1 pin on track ``vK`` from track ``tA`` to track
        ``tB``. *NET* must be a port. With one track the pin spans that
@@ -221,6 +223,13 @@ Where it carries the same net in both, one gate stripe runs through both rows.
 Where the nets differ, the column is split into one stripe for each row, which
 must keep Gat_b from each other. asdcap uses this to tie its nmos gate to VDD
 and its pmos gate to VSS in one column.
+
+A break in one row leaves that row's gate column empty, and the gate of the
+other row stands alone in it. Its Activ ends Cnt_a/2 + Cnt_c past the
+diffusion columns on either side, which keeps Act_b across the break at the
+contacted pitch. Every diffusion needs a device on at least one side, and a
+``gate`` statement on a column that is a break in both rows is refused.
+asdff uses breaks to join its chains of devices in one row.
 
 Position words
 ~~~~~~~~~~~~~~
@@ -339,7 +348,9 @@ devices beside the diffusion share, less Cnt_c at each end, as many as fit,
 and are centred in it on the grid. A Metal1 strip Cnt_a wide covers them and
 reaches M1_c1 past the end contacts. A VSS diffusion in the nmos row has its
 strip run down to the VSS rail, and a VDD diffusion in the pmos row has its
-strip run up to the VDD rail. Other diffusions of VDD or VSS are not strapped
+strip run up to the VDD rail. A strip with less area than M1_d grows towards
+its row's rail, up to M1_b from it, so that a diffusion reached only by a Via1
+still holds the least Metal1 area. Other diffusions of VDD or VSS are not strapped
 to a rail, and their wiring is written in the file.
 
 Statement shapes
@@ -367,7 +378,9 @@ Statement shapes
    * - ``via1``
      - A V1_a square cut. A Metal1 landing that reaches V1_c1 to the left and
        right and V1_c above and below. A Metal2 landing that reaches Mn_c to the
-       left and right and V1_c1 above and below.
+       left and right and V1_c1 above and below, or with ``horizontal`` V1_c1
+       to the left and right and Mn_c above and below, so that Metal2 wires on
+       neighbouring tracks keep Mn_b.
    * - ``pin``
      - A Metal1 rectangle V1_a + 2 × V1_c wide across its track, reaching
        V1_a/2 + V1_c1 past the end crossings, so that a Via1 can land at every

@@ -26,7 +26,7 @@ run() {
 }
 
 # good cases write all three files
-for case in "$root/cells/asswd.sym" "$root/cells/astap.sym" "$root/cells/asdcap.sym" "$root/tests/cases/inv.sym"; do
+for case in "$root/cells/asswd.sym" "$root/cells/asdff.sym" "$root/cells/astap.sym" "$root/cells/asdcap.sym" "$root/tests/cases/inv.sym"; do
   name=${case#"$root"/}
   run "$case"
   if ((status != 0)); then

@@ -141,6 +141,8 @@ private:
         metal1_width_ = r("M1_a");
         metal1_space_ = r("M1_b");
         metal1_endcap_ = r("M1_c1");
+        // M1_d is an area in um2
+        metal1_area_ = static_cast<long long>(std::llround(rules_.value("M1_d") * 1e6));
         via_ = r("V1_a");
         via_enclosure_ = r("V1_c");
         via_endcap_ = r("V1_c1");
@@ -320,6 +322,7 @@ private:
             for (size_t i = 0; i < row.gates.size(); ++i) {
                 const int column = static_cast<int>(2 * i + 1);
                 const Gate& gate = row.gates[i];
+                if (gate.cut) continue;
                 const int l = gate.length.empty() ? gate_length_
                                                   : length(gate.length, row.line, "gate length at column " +
                                                                                       std::to_string(column));
@@ -333,6 +336,10 @@ private:
                 gate_nets_[column][row.pmos ? 1 : 0] = gate.net;
                 gate_length_at_[column] = l;
             }
+        }
+        // a column broken in every row keeps the pitch of the shortest gate
+        for (int& l : gate_length_at_) {
+            if (l == 0) l = gate_length_;
         }
 
         // columns at the contacted pitch; an end diffusion with no contact reaches only Act_c past its gate
@@ -360,6 +367,13 @@ private:
                                                 std::to_string(shift) + ") do not fit in " +
                                                 std::to_string(source_.pitches) + " pitches");
         }
+        for (const Row& row : source_.rows) {
+            for (size_t i = 0; i < row.diffusions.size(); ++i) {
+                const bool left = i > 0 && !row.gates[i - 1].cut;
+                const bool right = i < row.gates.size() && !row.gates[i].cut;
+                if (!left && !right) fail(row.line, "diffusion at column " + std::to_string(2 * i) + " has no device beside it");
+            }
+        }
         nmos_bottom_ = std::max(slice_.tap_half + poly_to_active_ + endcap_, slice_.psd_tap_half + psd_to_nfet_);
         pmos_top_ = std::min(out_.height - slice_.tap_half - poly_to_active_ - endcap_, slice_.psd_top - psd_over_pfet_);
     }
@@ -371,13 +385,17 @@ private:
             for (size_t i = 0; i < row.gates.size(); ++i) {
                 const int column = static_cast<int>(2 * i + 1);
                 const Gate& gate = row.gates[i];
+                if (gate.cut) continue;
                 const int w = gate.width.empty()
                                   ? row_width
                                   : length(gate.width, row.line, "width at column " + std::to_string(column));
                 if (w < active_width_) fail(row.line, "device width below the kit's Act_a");
                 const int half = gate_length_at_[column] / 2;
-                int x0 = column - 1 == 0 ? x_.front() - end_extension_ : x_[column - 1];
-                int x1 = column + 1 == columns_ - 1 ? x_.back() + end_extension_ : x_[column + 1];
+                // the diffusion beside a break or a row end is an end of its Activ
+                const bool left_end = column - 1 == 0 || row.gates[i - 1].cut;
+                const bool right_end = column + 1 == columns_ - 1 || row.gates[i + 1].cut;
+                int x0 = left_end ? x_[column - 1] - end_extension_ : x_[column - 1];
+                int x1 = right_end ? x_[column + 1] + end_extension_ : x_[column + 1];
                 x0 = std::min(x0, x_[column] - half - drain_extension_);
                 x1 = std::max(x1, x_[column] + half + drain_extension_);
                 const int y0 = row.pmos ? pmos_top_ - w : nmos_bottom_;
@@ -404,6 +422,7 @@ private:
         // contacts and poly bars
         for (int column = 1; column < columns_; column += 2) {
             const auto& nets = gate_nets_[column];
+            if (nets[0].empty() && nets[1].empty()) continue;
             const bool split = !nets[0].empty() && !nets[1].empty() && nets[0] != nets[1];
             for (int part = 0; part < (split ? 2 : 1); ++part) {
                 const std::string& net = split ? nets[part] : (nets[0].empty() ? nets[1] : nets[0]);
@@ -463,6 +482,17 @@ private:
                 int top = start + used + metal1_endcap_;
                 if (!row.pmos && net == "VSS") bottom = 0;
                 if (row.pmos && net == "VDD") top = out_.height;
+                // a strip too small for M1_d on its own grows towards its row's rail, keeping M1_b from it
+                const long long area = static_cast<long long>(top - bottom) * contact_;
+                if (area < metal1_area_) {
+                    const int need = static_cast<int>((metal1_area_ + contact_ - 1) / contact_);
+                    const int rail = slice_.rail_width / 2;
+                    if (row.pmos) {
+                        top = std::min(bottom + need, out_.height - rail - metal1_space_) / grid_ * grid_;
+                    } else {
+                        bottom = (std::max(top - need, rail + metal1_space_) + grid_ - 1) / grid_ * grid_;
+                    }
+                }
                 draw("Metal1.drawing", net, geom::rect(x - contact_ / 2, bottom, x + contact_ / 2, top));
                 centre_[{row.pmos ? 'p' : 'n', column}] = (start + start + used) / 2 / grid_ * grid_;
             }
@@ -474,6 +504,7 @@ private:
             fail(line, "column " + std::to_string(column) + " is not a gate column");
         }
         const auto& nets = gate_nets_[column];
+        if (nets[0].empty() && nets[1].empty()) fail(line, "column " + std::to_string(column) + " is a break in both rows");
         if (nets[0] != net && nets[1] != net) {
             fail(line, "gate column " + std::to_string(column) + " carries " + (nets[0].empty() ? nets[1] : nets[0]) +
                            ", not " + net);
@@ -598,8 +629,9 @@ private:
         const int h = via_ / 2;
         draw("Via1.drawing", v.net, geom::rect(x - h, y - h, x + h, y + h));
         draw("Metal1.drawing", v.net, geom::rect(x - h - via_endcap_, y - h - via_enclosure_, x + h + via_endcap_, y + h + via_enclosure_));
-        draw("Metal2.drawing", v.net,
-             geom::rect(x - h - metal2_enclosure_, y - h - via_endcap_, x + h + metal2_enclosure_, y + h + via_endcap_));
+        const int across = v.horizontal ? via_endcap_ : metal2_enclosure_;
+        const int along = v.horizontal ? metal2_enclosure_ : via_endcap_;
+        draw("Metal2.drawing", v.net, geom::rect(x - h - across, y - h - along, x + h + across, y + h + along));
     }
 
     // a pin holds a Via1 landing at every track crossing it spans
@@ -663,6 +695,7 @@ private:
     int poly_contact_to_active_ = 0, contact_to_gate_ = 0, active_space_ = 0, active_width_ = 0;
     int gate_length_ = 0, poly_space_ = 0, endcap_ = 0, poly_to_active_ = 0;
     int metal1_width_ = 0, metal1_space_ = 0, metal1_endcap_ = 0;
+    long long metal1_area_ = 0;
     int via_ = 0, via_enclosure_ = 0, via_endcap_ = 0, metal2_width_ = 0, metal2_space_ = 0, metal2_enclosure_ = 0;
     int nwell_enclosure_ = 0, nwell_space_ = 0, psd_overhang_ = 0, end_extension_ = 0;
     int drain_extension_ = 0, psd_to_nfet_ = 0, psd_over_pfet_ = 0;

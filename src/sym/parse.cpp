@@ -271,6 +271,10 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
                     require_net(net, line);
                     row.diffusions.push_back(net);
                     row.contacted.push_back(!bare);
+                } else if (w == "-") {
+                    Gate gate;
+                    gate.cut = true;
+                    row.gates.push_back(gate);
                 } else {
                     Gate gate;
                     const size_t open = w.find('(');
@@ -336,7 +340,7 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
             }
             source.wires.push_back(wire);
         } else if (keyword == "via1") {
-            arity(3, 3);
+            arity(3, 4);
             Via via;
             via.line = line;
             via.net = words[1];
@@ -344,6 +348,10 @@ Source parse(const std::string& path, const std::map<std::string, double>& overr
             expect_x(words[2], path, line);
             expect_y(words[3], path, line);
             via.at = {words[2], words[3]};
+            if (words.size() == 5) {
+                if (words[4] != "horizontal") throw Error(path, line, "via1 takes 'horizontal' after its point, not '" + words[4] + "'");
+                via.horizontal = true;
+            }
             source.vias.push_back(via);
         } else if (keyword == "pin") {
             arity(3, 4);

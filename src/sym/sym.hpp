@@ -10,6 +10,7 @@ struct Gate {
     std::string net;
     std::string length;  // expression, empty for the kit's minimum
     std::string width;   // expression, empty for the row's width
+    bool cut = false;    // a break: no device in this column of the row
 };
 
 struct Row {
@@ -53,6 +54,7 @@ struct Via {
     int line = 0;
     std::string net;
     Point at;
+    bool horizontal = false;  // the Metal2 landing lies along a horizontal wire
 };
 
 struct Pin {
