@@ -16,11 +16,13 @@ namespace aslew::chr {
 namespace {
 
 // times of a flop's transients, ns
+// The pulse that sets the starting state is 0.7 ns long, well above any flop's least pulse width, so
+// that a slow corner's state is set before the probes begin.
 constexpr double load_edge = 0.3;     // the clock edge that sets the starting state
-constexpr double idle_edge = 0.6;
-constexpr double clock_prepare = 1.0;
-constexpr double data_prepare = 1.2;
-constexpr double clear_prepare = 1.5;
+constexpr double idle_edge = 1.0;
+constexpr double clock_prepare = 1.5;
+constexpr double data_prepare = 1.7;
+constexpr double clear_prepare = 2.0;
 constexpr double arc_edge = 3.0;
 constexpr double probe_edge = 4.0;
 constexpr double probe_settle = 1.5;
@@ -249,7 +251,7 @@ Scenario probe_scenario(const FlopPins& pins, const Settings& s, const ProbeCase
 }
 
 bool probe_passes(const FlopPins& pins, const Settings& s, const Corner& corner, const ProbeCase& c, double offset_ns,
-                  const Observation& o, double reference_delay_ns, double& delay_ns) {
+                  const Observation& o, double reference_delay_ns, double& delay_ns, bool reference_run) {
     const bool expected = expected_state(c) != pins.output_inverted;
     const double tolerance = corner.vdd * s.settled_pct / 100.0;
     const double rail = expected ? corner.vdd : 0.0;
@@ -258,8 +260,14 @@ bool probe_passes(const FlopPins& pins, const Settings& s, const Corner& corner,
     if (std::fabs(o.final_v - rail) <= tolerance) {
         right = true;
     } else if (std::fabs(o.final_v - other) > tolerance) {
-        throw Error("", 0, probe_name(c) + " at " + significant(offset_ns, 6) + " ns: the output ends at " +
-                               significant(o.final_v, 6) + " V, between its rails");
+        // The bisection closes in on the point where the flop is balanced, and there it may still be
+        // resolving at the end of the window. That probe fails. The run at the window's top must settle.
+        if (reference_run) {
+            throw Error("", 0, probe_name(c) + " at " + significant(offset_ns, 6) + " ns: the output ends at " +
+                                   significant(o.final_v, 6) + " V, between its rails");
+        }
+        delay_ns = 0;
+        return false;
     }
     delay_ns = o.crossed ? o.cross_ns - probe_event_ns(c, offset_ns) : 0.0;
     if (c.probe == Probe::removal) return right && !o.crossed;
@@ -562,7 +570,7 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
                 try {
                     double delay = 0;
                     const double reference_delay = r.first ? INFINITY : r.reference_delay;
-                    const bool passed = probe_passes(pins, s, corner, r.c, offset, observed[m], reference_delay, delay);
+                    const bool passed = probe_passes(pins, s, corner, r.c, offset, observed[m], reference_delay, delay, r.first);
                     if (r.first) r.reference_delay = delay;
                     r.first = false;
                     r.search.report(passed);

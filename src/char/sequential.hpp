@@ -51,9 +51,10 @@ Scenario probe_scenario(const FlopPins& pins, const Settings& settings, const Pr
 double probe_event_ns(const ProbeCase& c, double offset_ns);
 
 // whether the output did what the probe asks, no later than the push-out beyond the reference
-// delay; an output that ends between its rails is an Error
+// delay; an output that ends between its rails is an Error in the run at the window's top, and a fail elsewhere
 bool probe_passes(const FlopPins& pins, const Settings& settings, const Corner& corner, const ProbeCase& c,
-                  double offset_ns, const Observation& o, double reference_delay_ns, double& delay_ns);
+                  double offset_ns, const Observation& o, double reference_delay_ns, double& delay_ns,
+                  bool reference_run = false);
 
 // every table of a flop, from its runs below `runs`
 void characterise_flop(const Settings& settings, const Corner& corner, const Cell& cell, const std::string& netlist,

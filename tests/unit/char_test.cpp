@@ -1,3 +1,4 @@
+#include <cmath>
 #include "char/config.hpp"
 #include "char/deck.hpp"
 #include "char/function.hpp"
@@ -270,7 +271,7 @@ chr::Observation ends(double final_v, bool crossed, double cross_ns) {
 
 }
 
-TEST_CASE("a probe passes on the right level in time, and an unsettled output fails the search", "[char]") {
+TEST_CASE("a probe passes on the right level in time, and an unsettled reference run fails the search", "[char]") {
     const chr::Settings settings = chr::load_settings(cases + "good.toml");
     const chr::FlopPins pins = falling_flop();
     const chr::ProbeCase setup{chr::Probe::setup, true, 0.04, 0.04};
@@ -281,7 +282,13 @@ TEST_CASE("a probe passes on the right level in time, and an unsettled output fa
     // just past the push-out of 10 %
     CHECK_FALSE(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(1.2, true, event + 0.2201), 0.2, delay));
     CHECK_FALSE(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(0.0, false, 0), 0.2, delay));
-    CHECK_THROWS_WITH(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(0.6, true, event + 0.2), 0.2, delay),
+    // the run at the window's top must settle, and a later probe left between the rails fails
+    CHECK_THROWS_WITH(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(0.6, true, event + 0.2), INFINITY, delay, true),
+                      ContainsSubstring("between its rails"));
+    CHECK_FALSE(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(0.6, true, event + 0.2), 0.2, delay));
+    // just inside the settled band on either rail
+    CHECK(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(1.2 - 0.0119, true, event + 0.2), 0.2, delay, true));
+    CHECK_THROWS_WITH(chr::probe_passes(pins, settings, typ(), setup, 0.1, ends(1.2 - 0.0121, true, event + 0.2), INFINITY, delay, true),
                       ContainsSubstring("between its rails"));
     // a removal passes only when the clock edge is ignored
     const chr::ProbeCase removal{chr::Probe::removal, true, 0.04, 0.04};
