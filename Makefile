@@ -1,7 +1,7 @@
 BUILD := build
 PROGRAM_BUILD := $(BUILD)/program
 ASLEW := $(PROGRAM_BUILD)/aslew
-CELLS := asdly asswd astap asdcap2 asdcap3
+CELLS := asdly asswd asdff astap asdcap2 asdcap3
 JOBS ?= $(shell nproc)
 
 # Debian packages that the build and the tests use; the EDA tools and the kit are on the machine
@@ -103,6 +103,10 @@ benches: extracted
 	signoff extract signoff/aslew.toml sg13g2_dfrbp_1 sg13g2_nor2b_1 sg13g2_dlygate4sd1_1
 	for corner in typ slow fast; do $(PYTHON_EXE) benches/bench.py stage --corner $$corner || exit 1; done
 	for corner in typ slow; do $(PYTHON_EXE) benches/bench.py compare --corner $$corner || exit 1; done
+	for corner in typ slow; do \
+	  $(PYTHON_EXE) benches/bench.py flop --corner $$corner --netlist $(BUILD)/extracted/asdff.spice \
+	    --kit-netlist $(BUILD)/extracted/sg13g2_dfrbp_1.spice --lef $(BUILD)/slices || exit 1; \
+	done
 
 test: unit signoff
 
