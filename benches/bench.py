@@ -23,6 +23,7 @@ CODE_RANGE = (2, 18)
 PORTS = {
     "asdly": ["A", "Y", "T", "VDD", "VSS"],
     "asswd": ["A", "B", "S", "VDD", "VSS"],
+    "asdff": ["D", "CLK", "RN", "Q", "QN", "VDD", "VSS"],
     "sg13g2_dfrbp_1": ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"],
     "sg13g2_nor2b_1": ["Y", "A", "B_N", "VDD", "VSS"],
     "sg13g2_dlygate4sd1_1": ["X", "A", "VDD", "VSS"],
@@ -64,6 +65,15 @@ ARCS = [
 
 AREAS = [("asswd", "sg13g2_nor2b_1"), ("asdly", "sg13g2_dlygate4sd1_1")]
 
+KIT_FLOP = "sg13g2_dfrbp_1"
+# the whole cycles in the energy window of flop.sp.in
+FLOP_CYCLES = 4
+PUSH_OUT = 0.10
+# an output within this fraction of the supply from its rail has settled, as in aslew char
+SETTLED = 0.01
+# a setup probe that does not switch Q leaves a failed measure
+PROBE_FAILURE = re.compile(r"^Error: measure\s+probe_(ours|kit)_(rise|fall)\s|^\s*meas tran probe_(ours|kit)_(rise|fall) .*failed!\s*$")
+
 
 class Failure(Exception):
     pass
@@ -86,10 +96,11 @@ def kit_paths():
     return models, osdi
 
 
-def check_netlist(cell):
-    path = EXTRACTED / f"{cell}.spice"
+def check_netlist(cell, path=None):
+    path = path or EXTRACTED / f"{cell}.spice"
     if not path.is_file():
-        raise Failure(f"{path}: no such file; write it with `signoff extract signoff/aslew.toml {cell}`")
+        hint = f"; write it with `signoff extract signoff/aslew.toml {cell}`" if path.resolve().parent == EXTRACTED else ""
+        raise Failure(f"{path}: no such file{hint}")
     for line in path.read_text().splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -99,7 +110,7 @@ def check_netlist(cell):
     raise Failure(f"{path}: holds no .subckt {cell}")
 
 
-def write_deck(template, corner, folder):
+def write_deck(template, corner, folder, netlists=None):
     models, osdi = kit_paths()
     values = {
         "CORNER": corner.describe(),
@@ -115,6 +126,10 @@ def write_deck(template, corner, folder):
     text = template.read_text()
     for cell in re.findall(r"^\.include @EXTRACTED@/(\w+)\.spice", text, re.M):
         check_netlist(cell)
+    # placeholders that name a netlist file, each holding one cell
+    for placeholder, (cell, path) in (netlists or {}).items():
+        check_netlist(cell, path)
+        values[placeholder] = str(path.resolve())
     unknown = sorted(set(re.findall(r"@(\w+)@", text)) - set(values))
     if unknown:
         raise Failure(f"{template}: unknown placeholders {', '.join(unknown)}")
@@ -131,11 +146,11 @@ def write_deck(template, corner, folder):
     return names
 
 
-def run_ngspice(template, corner, folder):
+def run_ngspice(template, corner, folder, netlists=None, expected_failures=None):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise Failure("ngspice is not on the path")
-    names = write_deck(template, corner, folder)
+    names = write_deck(template, corner, folder, netlists)
     deck = folder / "deck.sp"
     log = folder / "ngspice.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -147,12 +162,13 @@ def run_ngspice(template, corner, folder):
     text = log.read_text(errors="replace")
     if status != 0:
         raise Failure(f"{deck}: ngspice exited with status {status}, see {log}")
-    complaints = [line.strip() for line in text.splitlines() if "failed" in line or "Error" in line]
+    complaints = [line.strip() for line in text.splitlines() if ("failed" in line or "Error" in line)
+                  and not (expected_failures and expected_failures.search(line))]
     if complaints:
         raise Failure(f"{deck}: ngspice reports:\n  " + "\n  ".join(complaints))
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+(\S+)", line)
+        match = re.match(r"^(\w+)\s*=\s+(\S+)", line)
         if match:
             found[match.group(1).lower()] = match.group(2)
     results = {}
@@ -207,6 +223,16 @@ def femtojoules(value):
     return f"{value * 1e15:.2f}"
 
 
+def picowatts(value):
+    return f"{value * 1e12:.1f}"
+
+
+def ratio(ours, theirs):
+    if ours <= 0 or theirs <= 0:
+        return "n/a"
+    return f"{ours / theirs:.2f}"
+
+
 def stage(name, corner):
     folder = RUNS / f"stage-{name}"
     values, seconds = run_ngspice(BENCHES / "stage_delay.sp.in", corner, folder)
@@ -239,11 +265,6 @@ def stage(name, corner):
 def compare(name, corner):
     folder = RUNS / f"compare-{name}"
     values, seconds = run_ngspice(BENCHES / "compare.sp.in", corner, folder)
-
-    def ratio(ours, theirs):
-        if ours <= 0 or theirs <= 0:
-            return "n/a"
-        return f"{ours / theirs:.2f}"
 
     delays = [["arc", "rise (ps)", "fall (ps)", "rise ratio", "fall ratio"]]
     energies = [["arc", "rise (fJ)", "fall (fJ)", "rise ratio", "fall ratio"]]
@@ -288,14 +309,164 @@ def compare(name, corner):
     return folder, text
 
 
+def sweep_points(folder):
+    deck, log = folder / "deck.sp", folder / "ngspice.log"
+    found = re.findall(r"^let points = (\d+)\s*$", deck.read_text(), re.M)
+    if len(found) != 1:
+        raise Failure(f"{deck}: {len(found)} settings of the sweep's points, not one")
+    count = int(found[0])
+    points = {}
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "sweep":
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise Failure(f"{log}:{number}: a value in '{line.strip()}' is not a number")
+        if len(values) != 11 or not all(math.isfinite(value) for value in values):
+            raise Failure(f"{log}:{number}: cannot read '{line.strip()}'")
+        index = int(values[0])
+        if index != values[0] or not 0 <= index < count or index in points:
+            raise Failure(f"{log}:{number}: unexpected point index in '{line.strip()}'")
+        arrival, clock = values[1], values[2]
+        if clock <= 0:
+            raise Failure(f"{log}:{number}: no clock edge in '{line.strip()}'")
+        crossings = values[3:]
+        points[index] = {"arrival": arrival, "clock": clock}
+        for k, key in enumerate(["ours_rise", "ours_fall", "kit_rise", "kit_fall"]):
+            points[index][key] = (crossings[2 * k], crossings[2 * k + 1])
+    missing = [index for index in range(count) if index not in points]
+    if missing:
+        raise Failure(f"{log}: no sweep result for {len(missing)} points, the first {missing[0]}")
+    return [points[index] for index in sorted(points, key=lambda index: points[index]["arrival"])]
+
+
+def probe(point, key, supply, limit):
+    # whether Q switched and settled, and its delay from the clock edge
+    cross, final = point[key]
+    rail = supply if key.endswith("rise") else 0.0
+    if abs(final - rail) > SETTLED * supply or cross < 0:
+        return False, None
+    delay = cross - point["clock"]
+    return limit is None or delay <= limit, delay
+
+
+def describe_probe(key):
+    cell, edge = key.split("_")
+    return f"{'asdff' if cell == 'ours' else KIT_FLOP} with D {'rising' if edge == 'rise' else 'falling'}"
+
+
+def setup(points, key, supply, reference, log):
+    limit = reference * (1 + PUSH_OUT)
+    results = [(point["arrival"], *probe(point, key, supply, limit)) for point in points]
+    if not results[-1][1]:
+        raise Failure(f"{log}: {describe_probe(key)}: the sweep fails even at {results[-1][0] * 1e12:.0f} ps, "
+                      "so it holds no boundary")
+    if results[0][1]:
+        raise Failure(f"{log}: {describe_probe(key)}: the sweep passes even at {results[0][0] * 1e12:.0f} ps, "
+                      "so it holds no boundary")
+    # the least arrival from which every later one passes
+    last_failure = max(k for k, result in enumerate(results) if not result[1])
+    arrival, _, delay = results[last_failure + 1]
+    return arrival, delay
+
+
+def flop(name, corner, netlist, kit_netlist, lef):
+    folder = RUNS / f"flop-{name}"
+    kit_lef = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    figures = {"ours_area": lef_width(lef / "asdff.lef", "asdff") * ROW_HEIGHT,
+               "kit_area": lef_width(kit_lef, KIT_FLOP) * ROW_HEIGHT}
+    netlists = {"ASDFF": ("asdff", netlist), "KIT": (KIT_FLOP, kit_netlist)}
+    values, seconds = run_ngspice(BENCHES / "flop.sp.in", corner, folder, netlists, PROBE_FAILURE)
+    points = sweep_points(folder)
+    log = folder / "ngspice.log"
+
+    for cell in ("ours", "kit"):
+        for edge in ("rise", "fall"):
+            # the clock to Q with D 1.5 ns early, which the setup's push-out refers to
+            reference = {"clock": values["reference_clock"],
+                         f"{cell}_{edge}": (values[f"reference_{cell}_{edge}"], values[f"final_{cell}_{edge}"])}
+            passed, delay = probe(reference, f"{cell}_{edge}", corner.supply, None)
+            if not passed:
+                raise Failure(f"{log}: {describe_probe(f'{cell}_{edge}')}: Q misses its rail with D 1.5 ns early")
+            figures[f"{cell}_clock_{edge}"] = delay
+            arrival, delay = setup(points, f"{cell}_{edge}", corner.supply, delay, log)
+            figures[f"{cell}_setup_{edge}"] = arrival
+            figures[f"{cell}_setup_delay_{edge}"] = delay
+        # a supply's current is negative while it delivers charge
+        for state in ("toggle", "still"):
+            figures[f"{cell}_{state}_energy"] = -values[f"{cell}_{state}_charge"] * corner.supply / FLOP_CYCLES
+        for level in ("low", "high"):
+            figures[f"{cell}_{level}_leakage"] = -values[f"{cell}_{level}_current"] * corner.supply
+
+    def setup_plus(cell, edge):
+        return figures[f"{cell}_setup_{edge}"] + figures[f"{cell}_setup_delay_{edge}"]
+
+    rows = [
+        ("Area (µm²)", figures["ours_area"], figures["kit_area"], lambda value: f"{value:.3f}"),
+        ("Clock to Q, Q rising (ps)", figures["ours_clock_rise"], figures["kit_clock_rise"], picoseconds),
+        ("Clock to Q, Q falling (ps)", figures["ours_clock_fall"], figures["kit_clock_fall"], picoseconds),
+        ("Setup plus clock to Q, D rising (ps)", setup_plus("ours", "rise"), setup_plus("kit", "rise"), picoseconds),
+        ("Setup plus clock to Q, D falling (ps)", setup_plus("ours", "fall"), setup_plus("kit", "fall"), picoseconds),
+        ("Energy per cycle, D toggling (fJ)", figures["ours_toggle_energy"], figures["kit_toggle_energy"], femtojoules),
+        ("Energy per cycle, D still (fJ)", figures["ours_still_energy"], figures["kit_still_energy"], femtojoules),
+        ("Leakage, D low (pW)", figures["ours_low_leakage"], figures["kit_low_leakage"], picowatts),
+        ("Leakage, D high (pW)", figures["ours_high_leakage"], figures["kit_high_leakage"], picowatts),
+    ]
+    summary = [["figure", "asdff", KIT_FLOP, "ratio"]]
+    summary += [[label, form(ours), form(theirs), ratio(ours, theirs)] for label, ours, theirs, form in rows]
+    details = [["D edge", "asdff setup (ps)", "asdff clock to Q (ps)", "kit setup (ps)", "kit clock to Q (ps)"]]
+    for edge, label in (("rise", "rising"), ("fall", "falling")):
+        details.append([label] + [picoseconds(figures[f"{cell}_{kind}_{edge}"])
+                                  for cell in ("ours", "kit") for kind in ("setup", "setup_delay")])
+    steps = [point["arrival"] for point in points]
+
+    # list-table rows for the cells page, in its column order
+    doc = "".join(f"   * - {label}\n     - {name}\n     - {form(ours)}\n     - {form(theirs)}\n"
+                  f"     - {ratio(ours, theirs)}\n" for label, ours, theirs, form in rows)
+    (folder / "rows.rst").write_text(doc)
+
+    text = "\n".join([
+        f"asdff against {KIT_FLOP} at {name} ({corner.describe()})",
+        "input 60 ps from 20 % to 80 %, 4 fF on each of Q and QN, ratios asdff/kit",
+        f"asdff {netlist}",
+        f"{KIT_FLOP} {kit_netlist}",
+        "",
+        table(summary),
+        "",
+        f"setup, the least D arrival before the active edge for which Q switches within {PUSH_OUT * 100:.0f} %",
+        f"of its delay with D 1.5 ns early, stepped {(steps[1] - steps[0]) * 1e12:.0f} ps from "
+        f"{steps[0] * 1e12:.0f} ps to {steps[-1] * 1e12:.0f} ps, and the clock to Q there",
+        table(details),
+        "",
+        f"energy over {FLOP_CYCLES} clock cycles of 4 ns, with D toggling every cycle or held low",
+        "leakage with CLK high (the kit's CLK low) after 100 us",
+        "",
+        f"ngspice wall time {seconds:.0f} s",
+        f"deck {folder / 'deck.sp'}",
+        f"rows for the cells page {folder / 'rows.rst'}",
+    ])
+    return folder, text
+
+
 def main():
-    parser = argparse.ArgumentParser(description="asdly stage delay and the comparison with the kit's cells")
-    parser.add_argument("bench", choices=["stage", "compare"])
+    parser = argparse.ArgumentParser(description="asdly stage delay and the comparisons with the kit's cells")
+    parser.add_argument("bench", choices=["stage", "compare", "flop"])
     parser.add_argument("--corner", choices=list(CORNERS), default="typ")
+    parser.add_argument("--netlist", type=Path, default=EXTRACTED / "asdff.spice",
+                        help="flop only: the asdff netlist")
+    parser.add_argument("--kit-netlist", type=Path, default=EXTRACTED / f"{KIT_FLOP}.spice",
+                        help=f"flop only: a netlist holding {KIT_FLOP}")
+    parser.add_argument("--lef", type=Path, default=SLICES, help="flop only: the folder of asdff.lef")
     arguments = parser.parse_args()
-    run = stage if arguments.bench == "stage" else compare
+    corner = CORNERS[arguments.corner]
     try:
-        folder, text = run(arguments.corner, CORNERS[arguments.corner])
+        if arguments.bench == "flop":
+            folder, text = flop(arguments.corner, corner, arguments.netlist, arguments.kit_netlist, arguments.lef)
+        else:
+            run = stage if arguments.bench == "stage" else compare
+            folder, text = run(arguments.corner, corner)
     except Failure as failure:
         sys.exit(f"bench {arguments.bench} {arguments.corner}: {failure}")
     (folder / "report.txt").write_text(text + "\n")

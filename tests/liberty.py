@@ -148,6 +148,23 @@ class Table:
             raise LibertyError(f"{self.where}: {value} is not in {name} {index}")
         return self.values[position(self.index_1, value_1, "index_1")][position(self.index_2, value_2, "index_2")]
 
+    def interpolated(self, value_1, value_2):
+        # bilinear between the neighbouring indices; no extrapolation
+        def bracket(index, value, name):
+            for k in range(len(index) - 1):
+                low, high = index[k], index[k + 1]
+                if low <= value <= high or math.isclose(value, low, rel_tol=1e-9) or math.isclose(value, high, rel_tol=1e-9):
+                    return k, min(max((value - low) / (high - low), 0.0), 1.0)
+            if len(index) == 1 and math.isclose(index[0], value, rel_tol=1e-9):
+                return 0, 0.0
+            raise LibertyError(f"{self.where}: {value} lies outside {name} {index}")
+        i, u = bracket(self.index_1, value_1, "index_1")
+        j, v = bracket(self.index_2, value_2, "index_2")
+        i_next = min(i + 1, len(self.index_1) - 1)
+        j_next = min(j + 1, len(self.index_2) - 1)
+        return ((1 - u) * (1 - v) * self.values[i][j] + u * (1 - v) * self.values[i_next][j] +
+                (1 - u) * v * self.values[i][j_next] + u * v * self.values[i_next][j_next])
+
 
 class Library:
     def __init__(self, path):
@@ -185,12 +202,14 @@ class Library:
             raise LibertyError(f"{where} has no {attribute}")
         return number(group.simple[attribute], f"{where} {attribute}")
 
-    def table(self, cell, pin, related_pin, name):
+    def table(self, cell, pin, related_pin, name, timing_type=None):
         group = self.pin(cell, pin)
-        timings = [g for g in group.groups if g.kind == "timing" and g.simple.get("related_pin") == related_pin]
+        timings = [g for g in group.groups if g.kind == "timing" and g.simple.get("related_pin") == related_pin
+                   and (timing_type is None or g.simple.get("timing_type") == timing_type)]
         where = f"{self.path}:{group.line}: cell {cell} pin {pin}"
+        related = f"{timing_type} timing groups" if timing_type else "timing groups"
         if len(timings) != 1:
-            raise LibertyError(f"{where} has {len(timings)} timing groups related to {related_pin}, not one")
+            raise LibertyError(f"{where} has {len(timings)} {related} related to {related_pin}, not one")
         tables = [g for g in timings[0].groups if g.kind == name]
         if len(tables) != 1:
             raise LibertyError(f"{where} has {len(tables)} {name} tables related to {related_pin}, not one")

@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+fail() {
+  echo "char_setup_plain: $*" >&2
+  exit 1
+}
+
+# overrides are taken relative to the caller's folder
+netlist=build/extracted/asdff.spice
+liberty=lib/aslew_typ.lib
+if [[ -n ${ASDFF_NETLIST:-} ]]; then
+  netlist=$(realpath -m -- "$ASDFF_NETLIST")
+fi
+if [[ -n ${ASDFF_LIBERTY:-} ]]; then
+  liberty=$(realpath -m -- "$ASDFF_LIBERTY")
+fi
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+deck=tests/cases/char/asdff_setup_plain.sp
+settings=cells/char.toml
+run=build/tests/char_setup_plain
+
+for file in "$deck" "$netlist" "$liberty" "$settings"; do
+  [[ -f $file ]] || fail "$file is missing"
+done
+command -v ngspice >/dev/null || fail "ngspice is not on the path"
+
+# a fresh run folder holding the netlist under test
+rm -rf "$run"
+mkdir -p "$run"
+cp "$deck" "$run/deck.sp"
+cp "$netlist" "$run/asdff.spice"
+# $PDK names another kit, so the run folder loads the kit's PSP models itself
+cat >"$run/.spiceinit" <<'END'
+osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+END
+
+# a point that fails to switch leaves a failed measure in the log, so the Python part reads every
+# error line and refuses all but those
+if ! (cd "$run" && ngspice -b deck.sp >ngspice.log 2>&1); then
+  tail -n 20 "$run/ngspice.log" >&2
+  fail "ngspice failed, see $run/ngspice.log"
+fi
+"${PYTHON_EXE:-python3}" tests/char_setup_plain.py "$deck" "$run/ngspice.log" "$liberty" "$settings"
