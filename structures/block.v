@@ -1,10 +1,13 @@
-// the digitizer's asdff on the tap nets come later
-module block (P, LINE_END, S);
+// the digitizer samples each tap on the falling edge of P and takes Q or QN so that q[i] is 1
+// once the rising edge of P has passed tap i, since every stage inverts
+module block (P, RN, LINE_END, S);
     input P;
+    input RN;
     output LINE_END;
     output [18:0] S;
     wire [18:0] line;
     wire [19:0] tap;
+    wire [19:0] q;
 
     asdly stage_0 (.A(P), .Y(line[0]), .T(tap[0]));
     asdly stage_1 (.A(line[0]), .Y(line[1]), .T(tap[1]));
@@ -27,23 +30,44 @@ module block (P, LINE_END, S);
     asdly stage_18 (.A(line[17]), .Y(line[18]), .T(tap[18]));
     asdly stage_19 (.A(line[18]), .Y(LINE_END), .T(tap[19]));
 
-    asswd detector_0 (.A(tap[0]), .B(tap[1]), .S(S[0]));
-    asswd detector_1 (.A(tap[1]), .B(tap[2]), .S(S[1]));
-    asswd detector_2 (.A(tap[2]), .B(tap[3]), .S(S[2]));
-    asswd detector_3 (.A(tap[3]), .B(tap[4]), .S(S[3]));
-    asswd detector_4 (.A(tap[4]), .B(tap[5]), .S(S[4]));
-    asswd detector_5 (.A(tap[5]), .B(tap[6]), .S(S[5]));
-    asswd detector_6 (.A(tap[6]), .B(tap[7]), .S(S[6]));
-    asswd detector_7 (.A(tap[7]), .B(tap[8]), .S(S[7]));
-    asswd detector_8 (.A(tap[8]), .B(tap[9]), .S(S[8]));
-    asswd detector_9 (.A(tap[9]), .B(tap[10]), .S(S[9]));
-    asswd detector_10 (.A(tap[10]), .B(tap[11]), .S(S[10]));
-    asswd detector_11 (.A(tap[11]), .B(tap[12]), .S(S[11]));
-    asswd detector_12 (.A(tap[12]), .B(tap[13]), .S(S[12]));
-    asswd detector_13 (.A(tap[13]), .B(tap[14]), .S(S[13]));
-    asswd detector_14 (.A(tap[14]), .B(tap[15]), .S(S[14]));
-    asswd detector_15 (.A(tap[15]), .B(tap[16]), .S(S[15]));
-    asswd detector_16 (.A(tap[16]), .B(tap[17]), .S(S[16]));
-    asswd detector_17 (.A(tap[17]), .B(tap[18]), .S(S[17]));
-    asswd detector_18 (.A(tap[18]), .B(tap[19]), .S(S[18]));
+    asdff digitizer_0 (.D(tap[0]), .CLK(P), .RN(RN), .Q(q[0]));
+    asdff digitizer_1 (.D(tap[1]), .CLK(P), .RN(RN), .QN(q[1]));
+    asdff digitizer_2 (.D(tap[2]), .CLK(P), .RN(RN), .Q(q[2]));
+    asdff digitizer_3 (.D(tap[3]), .CLK(P), .RN(RN), .QN(q[3]));
+    asdff digitizer_4 (.D(tap[4]), .CLK(P), .RN(RN), .Q(q[4]));
+    asdff digitizer_5 (.D(tap[5]), .CLK(P), .RN(RN), .QN(q[5]));
+    asdff digitizer_6 (.D(tap[6]), .CLK(P), .RN(RN), .Q(q[6]));
+    asdff digitizer_7 (.D(tap[7]), .CLK(P), .RN(RN), .QN(q[7]));
+    asdff digitizer_8 (.D(tap[8]), .CLK(P), .RN(RN), .Q(q[8]));
+    asdff digitizer_9 (.D(tap[9]), .CLK(P), .RN(RN), .QN(q[9]));
+    asdff digitizer_10 (.D(tap[10]), .CLK(P), .RN(RN), .Q(q[10]));
+    asdff digitizer_11 (.D(tap[11]), .CLK(P), .RN(RN), .QN(q[11]));
+    asdff digitizer_12 (.D(tap[12]), .CLK(P), .RN(RN), .Q(q[12]));
+    asdff digitizer_13 (.D(tap[13]), .CLK(P), .RN(RN), .QN(q[13]));
+    asdff digitizer_14 (.D(tap[14]), .CLK(P), .RN(RN), .Q(q[14]));
+    asdff digitizer_15 (.D(tap[15]), .CLK(P), .RN(RN), .QN(q[15]));
+    asdff digitizer_16 (.D(tap[16]), .CLK(P), .RN(RN), .Q(q[16]));
+    asdff digitizer_17 (.D(tap[17]), .CLK(P), .RN(RN), .QN(q[17]));
+    asdff digitizer_18 (.D(tap[18]), .CLK(P), .RN(RN), .Q(q[18]));
+    asdff digitizer_19 (.D(tap[19]), .CLK(P), .RN(RN), .QN(q[19]));
+
+    asswd detector_0 (.A(q[0]), .B(q[1]), .S(S[0]));
+    asswd detector_1 (.A(q[1]), .B(q[2]), .S(S[1]));
+    asswd detector_2 (.A(q[2]), .B(q[3]), .S(S[2]));
+    asswd detector_3 (.A(q[3]), .B(q[4]), .S(S[3]));
+    asswd detector_4 (.A(q[4]), .B(q[5]), .S(S[4]));
+    asswd detector_5 (.A(q[5]), .B(q[6]), .S(S[5]));
+    asswd detector_6 (.A(q[6]), .B(q[7]), .S(S[6]));
+    asswd detector_7 (.A(q[7]), .B(q[8]), .S(S[7]));
+    asswd detector_8 (.A(q[8]), .B(q[9]), .S(S[8]));
+    asswd detector_9 (.A(q[9]), .B(q[10]), .S(S[9]));
+    asswd detector_10 (.A(q[10]), .B(q[11]), .S(S[10]));
+    asswd detector_11 (.A(q[11]), .B(q[12]), .S(S[11]));
+    asswd detector_12 (.A(q[12]), .B(q[13]), .S(S[12]));
+    asswd detector_13 (.A(q[13]), .B(q[14]), .S(S[13]));
+    asswd detector_14 (.A(q[14]), .B(q[15]), .S(S[14]));
+    asswd detector_15 (.A(q[15]), .B(q[16]), .S(S[15]));
+    asswd detector_16 (.A(q[16]), .B(q[17]), .S(S[16]));
+    asswd detector_17 (.A(q[17]), .B(q[18]), .S(S[17]));
+    asswd detector_18 (.A(q[18]), .B(q[19]), .S(S[18]));
 endmodule
