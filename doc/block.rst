@@ -3,18 +3,23 @@ Routed block
 
 The routed block shows that the row slices place and route with OpenROAD on
 the ``aslew_slice`` site, and that the result passes the kit's DRC and LVS.
-It holds the detector's delay line of 20 asdly stages and the 19 asswd
-switching detectors between neighbouring taps. OpenROAD adds astap and fills
-every gap with asdcap2 and asdcap3, so the block uses every row slice of the
-library. The digitizer's asdff, the select logic and the asstg chains join it
-when those cells are drawn.
+It holds the detector's delay line of 20 asdly stages, the digitizer's 20
+asdff on the taps and the 19 asswd switching detectors on the digitizer's
+word. OpenROAD adds astap and fills every gap with asdcap2 and asdcap3, so the
+block uses every row slice of the library. The entry gate, the select logic
+and the asstg chains join it when those cells are drawn.
 
 Netlist
 -------
 
 ``structures/block.v`` is the structural netlist of module ``block``. Stage 0
-takes P on A, and each further stage takes Y of the stage before it. Detector
-``detector_i`` takes T of ``stage_i`` on A and T of the next stage on B.
+takes P on A, and each further stage takes Y of the stage before it.
+Flip-flop ``digitizer_i`` takes T of ``stage_i`` on D and P on CLK, as the
+digitizer will be clocked, so it samples the taps at the falling edge of P.
+Every stage inverts, so ``digitizer_i`` gives its Q to the word for even i and
+its QN for odd i, and a bit of the word is 1 once the rising edge of P has
+passed its tap. Detector ``detector_i`` takes bit i of the word on A and bit
+i + 1 on B.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +29,10 @@ takes P on A, and each further stage takes Y of the stage before it. Detector
      - Net
    * - P
      - input
-     - A of ``stage_0``
+     - A of ``stage_0`` and CLK of every ``digitizer_i``
+   * - RN
+     - input
+     - RN of every ``digitizer_i``
    * - LINE_END
      - output
      - Y of ``stage_19``
@@ -99,12 +107,16 @@ Taps
 
 Power grid
    ``pdngen`` follows the Metal1 rails with 0.44 µm stripes and joins them
-   with 1.0 µm Metal4 straps at a pitch of 20 µm. The straps are the block's
-   VDD and VSS pins.
+   with one 0.35 µm Metal4 strap of each net, 0.21 µm apart, over the astap
+   endcaps at the left end of the rows. The straps are the block's VDD and
+   VSS pins. Straps across the rows would drop via stacks onto the rails over
+   any slice, and a stack's Metal2 pad on a rail comes 0.175 µm from the
+   Metal2 that asdff runs on the track next to the rail line, where the kit
+   asks for 0.21 µm. astap holds no Metal2.
 
 Pins
    ``place_pins`` may use Metal3 on the left and right edges and Metal2 at
-   the top and bottom. In the run below all 21 signal pins are on Metal3.
+   the top and bottom. In the run below all 22 signal pins are on Metal3.
 
 Placement
    The script reads the typ Liberty that ``make lib`` builds, but global
@@ -129,12 +141,9 @@ Stream
 Results
 -------
 
-The figures below come from runs of ``make block`` on 2026-12-19 with
-OpenROAD 26Q2 and KLayout 0.30.8. The flow is deterministic, and a second run
-gave the same DEF. The wall time covers both steps and is the one that
-``summary.txt`` reports. On a machine where ``nproc`` gave 8 it was 2 s on an
-idle machine and 12 s while other jobs ran, and in the CI run on a clean
-clone, held to two cores, it was also 2 s.
+The figures below come from one run of ``make block`` on 2026-12-20 with
+OpenROAD 26Q2 and KLayout 0.30.8, on a machine where ``nproc`` gave 8. The
+wall time is the one that ``summary.txt`` reports.
 
 .. list-table::
    :header-rows: 1
@@ -142,26 +151,29 @@ clone, held to two cores, it was also 2 s.
    * - Item
      - Value
    * - Core
-     - 27.00 × 30.24 µm in 8 rows, 816.5 µm²
+     - 49.00 × 49.14 µm in 13 rows, 2407.9 µm²
    * - Die
-     - 32.00 × 37.80 µm
+     - 54.00 × 56.70 µm
    * - asdly
+     - 20
+   * - asdff
      - 20
    * - asswd
      - 19
    * - astap
-     - 21
+     - 41
    * - asdcap2
-     - 29
+     - 55
    * - asdcap3
-     - 39
+     - 149
    * - Signal wire length
-     - 688.6 µm
-   * - Wall time, idle machine
-     - 2 s
+     - 1588.0 µm
+   * - Wall time
+     - 17 s
 
 Every row holds an astap at each end, and no two astap in a row stand more
-than 26 µm apart. The detailed router finished with no violation.
+than 36 µm apart, the limit of ``tap_distance``. The detailed router finished
+with no violation.
 
 Sign-off
 --------

@@ -106,7 +106,15 @@ global_connect
 set_voltage_domain -name Core -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains Core -pins {Metal4}
 add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
-add_pdn_stripe -grid core -layer Metal4 -width 1.0 -spacing 4.0 -pitch 20.0 -offset 4.0
+# One narrow strap of each net lies over the astap endcaps at the left end of every row. The via
+# stacks down to the rails then land on astap, which holds no Metal2, since a stack's Metal2 pad
+# on a rail comes within Mn_b of the Metal2 that asdff runs on the track next to the rail line.
+# A strap's offset places its centre.
+set strap_width 0.35
+set strap_space 0.21
+add_pdn_stripe -grid core -layer Metal4 -width $strap_width -spacing $strap_space \
+  -offset [expr {($slice_pitch * 2 - 2 * $strap_width - $strap_space) / 2 + $strap_width / 2}] \
+  -pitch [expr {2 * $core_width}]
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 
