@@ -33,6 +33,12 @@ wide, on the site ``aslew_slice``.
      - A, B, S, VDD, VSS
      - 5
      - 2.5
+   * - asdff
+     - D flip-flop on the falling edge of CLK, Q = D and QN = !D, with the
+       asynchronous active-low clear RN forcing Q low and QN high
+     - D, CLK, RN, Q, QN, VDD, VSS
+     - 21
+     - 10.5
    * - astap
      - the tap cell, a ptap to VSS and an ntap to VDD
      - VDD, VSS
@@ -83,6 +89,29 @@ side and 0.5 µm apart.
      - S
      - v3
      - t3 to t4
+   * - asdff
+     - QN
+     - v0
+     - t2 to t7
+   * - asdff
+     - Q
+     - v2
+     - t6 to t7
+   * - asdff
+     - RN
+     - v9
+     - t3 to t4
+   * - asdff
+     - D
+     - v14
+     - t5 to t6
+   * - asdff
+     - CLK
+     - v20
+     - t3 to t5
+
+asdff's D and RN also reach the block's router through Metal2 wires of their
+own nets, which the LEF lists with their pins.
 
 Devices
 -------
@@ -124,6 +153,51 @@ shares the output segments' Wp/Wn.
      - S, AN or B, rail
      - 0.50 / 0.13, two in parallel
      - 0.98 / 0.13, two in series
+   * - asdff
+     - clock inverters CN = !CLK and CP = !CN
+     - CN or CP, CLK or CN, rail
+     - 0.30 / 0.13
+     - 0.60 / 0.13
+   * - asdff
+     - master pass gate, on while CLK is high
+     - MA, CP (nmos) and CN (pmos), D
+     - 0.30 / 0.13
+     - 0.60 / 0.13
+   * - asdff
+     - master NAND2, MB = !(MA & RN)
+     - MB, MA or RN, rail
+     - 0.50 / 0.13, two in series
+     - 0.60 / 0.13, two in parallel
+   * - asdff
+     - master keeper, MA = !MB while CLK is low
+     - MA, CN and MB (nmos), CP and MB (pmos), rail
+     - 0.30 / 0.13, two in series
+     - 0.60 / 0.13, two in series
+   * - asdff
+     - slave pass gate, on while CLK is low
+     - S, CN (nmos) and CP (pmos), MB
+     - 0.50 / 0.13
+     - 0.60 / 0.13
+   * - asdff
+     - slave inverter SB = !S
+     - SB, S, rail
+     - 0.30 / 0.13
+     - 0.60 / 0.13
+   * - asdff
+     - slave keeper, S = !SB while CLK is high and RN is high
+     - S, CP, RN and SB (nmos), CN and SB (pmos), rail
+     - 0.30 / 0.13, three in series
+     - 0.60 / 0.13, two in series
+   * - asdff
+     - slave clear, S high while RN is low
+     - S, RN, VDD
+     - none
+     - 0.60 / 0.13
+   * - asdff
+     - output inverters Q = !S and QN = !SB
+     - Q or QN, S or SB, rail
+     - 0.50 / 0.13
+     - 0.98 / 0.13
    * - asdcap2
      - capacitor
      - open, other rail, own rail
@@ -144,14 +218,34 @@ devices of their first, two-pitch drawing. Only their placement and wiring
 changed, so the stage delay is unchanged to first order, and the
 characterisation measures it.
 
+asdff is a static master-slave flop of pass gates with the clock inverted
+twice inside the cell. The master is transparent while CLK is high and the
+slave while it is low, so Q takes D at the falling edge. RN low holds MB high
+through the master NAND2, which the slave passes while CLK is low, and pulls S
+high through the slave clear while CLK is high, with the keeper's nmos stack
+cut by RN in both phases. The master NAND2 and the slave pass gate carry
+0.50 µm nmos, which shortens the least low pulse of CLK at the slow corner by
+about a fifth against 0.30 µm in a schematic simulation with the kit's
+models. The pass-gate input puts the master node behind D while CLK is high,
+so D's capacitance is several times that of the kit's flop, which takes D on
+a gate. asdly's isolation inverter drives it.
+
+The layout of asdff is written by ``tools/asdff_layout.py``, which holds the
+device rows and routes the nets on the slice grid by negotiated congestion,
+with Metal1 in the channel between the rows and Metal2 for the long wires.
+The device rows need no split gate column. Breaks in a row join the chains of
+devices that share no diffusion, and the four gates of S are joined by one
+poly bar.
+
 Stage delay
 -----------
 
 The stage delay bench is a line of seven extracted asdly. Stage 0 takes an
 ideal ramp of 100 ps from rail to rail and only gives stage 1 a realistic
 edge. Stages 1 to 6 each drive the next stage's A from Y. Every T carries the
-D input of an extracted ``sg13g2_dfrbp_1``, held quiet with CLK at VSS and
-RESET_B at VDD, in place of the tap flop asdff, which is not drawn yet. The
+D input of an extracted asdff with CLK and RN at VDD, as the digitizer's
+flops stand while P runs down the line, so that their master is transparent
+and D sees its whole input capacitance. The
 figures belong to stages 3 and 4, which have line stages on both sides.
 
 A delay runs from 50 % of A to 50 % of Y, and rise and fall name the edge of
@@ -172,35 +266,36 @@ column.
      - Code
    * - typ
      - mos_tt, 1.20 V, 25 °C
-     - 201.1
-     - 190.2
-     - 195.6
+     - 201.5
+     - 190.4
+     - 196.0
      - 10
    * - slow
      - mos_ss, 1.08 V, 125 °C
-     - 316.2
-     - 300.3
-     - 308.3
+     - 316.8
+     - 300.9
+     - 308.9
      - 6
    * - fast
      - mos_ff, 1.32 V, -40 °C
-     - 134.7
-     - 130.1
-     - 132.4
+     - 134.8
+     - 130.3
+     - 132.5
      - 15
 
 At typ the mean stage delay meets the architecture's target of about 200 ps,
 and the codes of all three corners lie within its range of 2 to 18. The
-line's own edge at the input of stage 4 takes 172 ps rising and 181 ps
-falling from 20 % to 80 % at typ. Once asdff is drawn, its D input replaces
-the kit flop's as the load on T, and the bench has to run again.
+line's own edge at the input of stage 4 takes 172 ps rising and 180 ps
+falling from 20 % to 80 % at typ. With the kit's flop on T in place of asdff,
+an earlier run of the bench gave delays within 0.6 ps of these, as the
+isolation inverter keeps the flop's input off the line.
 
 The runner writes the deck, the ngspice log and ``report.txt`` to
-``build/benches/stage-<corner>``. A run takes about 110 s of wall time on one
+``build/benches/stage-<corner>``. A run takes about 120 s of wall time on one
 thread. The runner fails and names the deck when ngspice exits with an error,
 a measure fails or a value is missing. Both benches read the extracted
 netlists in ``build/extracted``, which
-``signoff extract signoff/aslew.toml asdly asswd sg13g2_dfrbp_1 sg13g2_nor2b_1 sg13g2_dlygate4sd1_1``
+``signoff extract signoff/aslew.toml asdly asswd asdff sg13g2_dfrbp_1 sg13g2_nor2b_1 sg13g2_dlygate4sd1_1``
 writes.
 
 Area against the kit
@@ -230,10 +325,18 @@ nearest cell with its width rounded up to a whole track. The figures come from
      - sg13g2_dlygate4sd1_1
      - 3.84
      - 19.6672
+   * - asdff
+     - 48.202
+     - sg13g2_dfrbp_1
+     - 13.92
+     - 63.5672
 
 asswd holds 0.46 µm of free Activ room in its five tracks, but four tracks
 would leave it 0.04 µm short, so it ends at the kit's width rounded up. asdly
-fits six tracks, two fewer than its limit allows.
+fits six tracks, two fewer than its limit allows. asdff's devices fit 20
+tracks, and the 21st leaves room right of the last column for the CLK contact
+and pin, which reach the gate by poly under CN's Metal1. It is seven tracks
+narrower than its limit allows.
 
 Comparison with the kit
 -----------------------
@@ -461,6 +564,202 @@ the narrower cell.
 The runner writes the deck, the ngspice log and ``report.txt`` to
 ``build/benches/compare-<corner>``, and a run takes about 10 s of wall time
 on one thread.
+
+Comparison with sg13g2_dfrbp_1
+------------------------------
+
+The flop bench simulates extracted asdff beside the extracted kit flip-flop
+``sg13g2_dfrbp_1`` in one ngspice run per corner, with the ramps and loads of
+the comparison above. Every input edge takes 60 ps from 20 % to 80 %, and Q
+and QN each carry 4 fF. The kit's flop samples on the rising edge of its CLK,
+so its CLK is the inverse of asdff's, and both flops capture on the same
+falling edge of asdff's CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - asdff pin
+     - sg13g2_dfrbp_1 pin
+     - Drive or load
+   * - D
+     - D
+     - the same source
+   * - CLK
+     - CLK
+     - a 4 ns period with a 2 ns high phase, inverted for the kit's flop
+   * - RN
+     - RESET_B
+     - VDD
+   * - Q
+     - Q
+     - 4 fF
+   * - QN
+     - Q_N
+     - 4 fF
+
+The area is the LEF width times the row height, as in the comparison above.
+Clock to Q runs from 50 % of the active clock edge to 50 % of Q with D
+settled 1.5 ns before the edge, and rise and fall name the edge of Q. For
+setup plus clock to Q, the bench steps D's arrival before the active edge by
+5 ps from -100 ps to 400 ps, one transient per step, each arrival measured
+from 50 % of D to 50 % of CLK. The setup is the least arrival from which Q
+reaches its new rail at every later step and crosses 50 % no more than 10 %
+later than with D 1.5 ns early, and the figure adds Q's delay from the clock
+edge at that arrival. The energy per cycle is the charge that the flop's own
+supply delivers over four whole clock cycles, times the supply voltage and
+divided by four, with D toggling 1 ns before each active edge or held low. It
+includes the charging of the loads on Q and QN and leaves out the charge that
+the sources deliver into D and CLK. Leakage is the mean supply current over
+the last 10 µs of a 100 µs transient, times the supply voltage, with asdff's
+CLK high and the kit's CLK low, the clear released and Q holding D.
+
+Each row comes from ``python3 benches/bench.py flop --corner`` with the
+corner of its second column, on the extracted netlists of both flops. Ratios
+are asdff over kit. The runs were made on the layout of asdff that
+``tools/asdff_layout.py`` writes now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - asdff
+     - sg13g2_dfrbp_1
+     - Ratio
+   * - Area (µm²)
+     - typ
+     - 39.690
+     - 52.618
+     - 0.75
+   * - Clock to Q, Q rising (ps)
+     - typ
+     - 186.8
+     - 184.8
+     - 1.01
+   * - Clock to Q, Q rising (ps)
+     - slow
+     - 290.6
+     - 281.4
+     - 1.03
+   * - Clock to Q, Q falling (ps)
+     - typ
+     - 246.9
+     - 184.8
+     - 1.34
+   * - Clock to Q, Q falling (ps)
+     - slow
+     - 387.2
+     - 285.8
+     - 1.35
+   * - Setup plus clock to Q, D rising (ps)
+     - typ
+     - 295.3
+     - 366.4
+     - 0.81
+   * - Setup plus clock to Q, D rising (ps)
+     - slow
+     - 479.2
+     - 588.0
+     - 0.81
+   * - Setup plus clock to Q, D falling (ps)
+     - typ
+     - 286.2
+     - 349.9
+     - 0.82
+   * - Setup plus clock to Q, D falling (ps)
+     - slow
+     - 454.8
+     - 559.3
+     - 0.81
+   * - Energy per cycle, D toggling (fJ)
+     - typ
+     - 52.32
+     - 58.78
+     - 0.89
+   * - Energy per cycle, D toggling (fJ)
+     - slow
+     - 42.35
+     - 47.69
+     - 0.89
+   * - Energy per cycle, D still (fJ)
+     - typ
+     - 23.43
+     - 21.46
+     - 1.09
+   * - Energy per cycle, D still (fJ)
+     - slow
+     - 19.00
+     - 17.51
+     - 1.09
+   * - Leakage, D low (pW)
+     - typ
+     - 265.3
+     - 429.4
+     - 0.62
+   * - Leakage, D low (pW)
+     - slow
+     - 1610.4
+     - 2352.4
+     - 0.68
+   * - Leakage, D high (pW)
+     - typ
+     - 323.1
+     - 524.2
+     - 0.62
+   * - Leakage, D high (pW)
+     - slow
+     - 2235.9
+     - 2887.5
+     - 0.77
+
+The area does not depend on the corner, so only the typ run gives its row.
+
+asdff is a quarter smaller than the kit's flop and leaks a quarter to two
+fifths less. Q rises as fast as the kit's Q, and falls a third later. Q falls
+when S rises, which the slave pass gate's pmos brings about only once CP has
+fallen, two inverter delays after CLK. Its setup is short, so setup plus clock to Q is a fifth shorter than
+the kit's. With D still, the two clock inverters and the clock wiring take a
+tenth more energy per cycle than the kit's flop.
+
+The bench's clock to Q agrees with the Liberty tables, which signoff's arcs
+check simulates again. Interpolated at 60 ps and 4 fF, ``lib/aslew_typ.lib``
+gives 186.7 ps rising and 246.8 ps falling, and ``lib/aslew_slow.lib`` 290.6
+ps and 387.3 ps, within 0.1 ps of the bench. The setup of the sweep, 90 ps for
+D rising and 15 ps for D falling at typ, lies within one step of the Liberty's
+91.3 ps and 15.6 ps at 40 ps, which ``char_setup_plain`` checks against a
+plain deck. The energy per cycle with D toggling is checked by hand against
+the Liberty at typ. Half the energy with D still, 11.7 fJ for the clock edge
+that captures nothing, plus the mean internal energy of a Q transition,
+30.0 fJ, plus 4 fF charged through 1.2 V, 5.8 fJ, gives 47.5 fJ against the
+bench's 52.3 fJ. The rest is the master's switching when D changes, which the
+Liberty's arcs do not hold.
+
+The runner writes the deck, the ngspice log, ``report.txt`` and the table's
+rows in ``rows.rst`` to ``build/benches/flop-<corner>``. ``make benches``
+runs both corners on the extracted netlists below. A run took about 440 s of
+wall time on one thread while the characterisation used the other
+processors, most of it in the 101 transients of the setup sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--netlist``
+     - ``build/extracted/asdff.spice``
+     - the netlist of asdff
+   * - ``--kit-netlist``
+     - ``build/extracted/sg13g2_dfrbp_1.spice``
+     - a netlist that holds sg13g2_dfrbp_1
+   * - ``--lef``
+     - ``build/slices``
+     - the folder of ``asdff.lef``
+
+The runner fails and names the deck when ngspice reports an error other than
+a step at which Q does not switch, when either flop misses its rail with D
+1.5 ns early, or when a sweep fails at its latest step or passes at its
+earliest, since it then holds no boundary.
 
 Taps
 ----

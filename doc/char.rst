@@ -101,14 +101,13 @@ only, with ``dont_use``.
 Flip-flops
 ----------
 
-A cell with a ``flop`` entry in ``cells/char.toml`` is a flip-flop. No
-flip-flop is in the library yet. The method has been run at typ on a
-hand-written netlist of asdff's planned circuit, and signoff's liberty, logic
-and arcs checks, in a configuration of kind models that named that netlist,
-passed every item at the grid points. Its
-outputs are ``IQ`` or ``IQN``, and the entry names the data pin, the clock
-with its edge and the clear with its active level. For every run, the flop
-first takes its starting state from a clock edge with ample setup.
+A cell with a ``flop`` entry in ``cells/char.toml`` is a flip-flop, and
+asdff is the library's one. Its outputs are ``IQ`` or ``IQN``, and the entry
+names the data pin, the clock with its edge and the clear with its active
+level. For every run, the flop first takes its starting state from a clock
+pulse of 0.7 ns with ample setup. The pulse is well above the least pulse
+width of asdff at the slow corner, which a pulse of 0.3 ns, the first choice,
+was not.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +139,10 @@ offset or width passes when the output reaches 50 % in the direction that the
 capture asks for no later than ``push_out_pct`` beyond that reference delay,
 and ends within ``settled_pct`` of its rail. A removal passes when the clock
 edge is ignored, so the output never crosses 50 % and ends at the cleared
-level. An output that ends between its rails stops the characterisation, since
-the flop has not settled. Each round of the searches runs in one deck per kind
+level. An output that ends between its rails in the run at the window's top stops
+the characterisation, since the flop has not settled. Elsewhere such a probe
+fails, because the bisection closes in on the point where the flop is balanced
+and the flop may still be resolving at the end of the window there. Each round of the searches runs in one deck per kind
 of constraint, one transient for each search.
 
 A pulse too short for its transitions is cut where its two edges meet, so it
@@ -163,7 +164,8 @@ Results
 -------
 
 These figures are from ``lib/aslew_typ.lib`` and ``lib/aslew_slow.lib`` as
-``make lib`` wrote them, at the reference point.
+``make lib`` wrote them, at the reference point of 40 ps and 4 fF, and for
+constraints at 40 ps on both pins.
 
 .. list-table::
    :header-rows: 1
@@ -174,25 +176,74 @@ These figures are from ``lib/aslew_typ.lib`` and ``lib/aslew_slow.lib`` as
      - slow rise (ps)
      - slow fall (ps)
    * - asdly A to Y
-     - 138.3
-     - 134.2
-     - 199.9
-     - 208.0
+     - 138.7
+     - 134.7
+     - 200.6
+     - 208.8
    * - asdly A to T
-     - 203.3
-     - 212.3
-     - 322.4
-     - 321.4
+     - 204.8
+     - 213.8
+     - 325.0
+     - 323.8
    * - asswd A to S
-     - 102.3
-     - 80.2
-     - 156.6
-     - 120.1
+     - 103.6
+     - 81.3
+     - 158.7
+     - 121.9
    * - asswd B to S
-     - 61.3
-     - 42.8
-     - 89.8
-     - 60.4
+     - 61.7
+     - 43.0
+     - 90.5
+     - 60.8
+   * - asdff CLK to Q
+     - 178.5
+     - 238.2
+     - 281.7
+     - 378.3
+   * - asdff CLK to QN
+     - 326.3
+     - 268.3
+     - 525.6
+     - 429.3
+   * - asdff RN to Q
+     -
+     - 124.5
+     -
+     - 190.7
+   * - asdff RN to QN
+     - 198.9
+     -
+     - 314.6
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - asdff constraint
+     - typ, D rising or RN released (ps)
+     - typ, D falling (ps)
+     - slow, D rising or RN released (ps)
+     - slow, D falling (ps)
+   * - setup of D
+     - 91.3
+     - 15.6
+     - 163.3
+     - 32.7
+   * - hold of D
+     - -7.6
+     - 49.8
+     - -12.5
+     - 75.4
+   * - recovery of RN
+     - 60.8
+     -
+     - 110.8
+     -
+   * - removal of RN
+     - 12.0
+     -
+     - 15.6
+     -
 
 .. list-table::
    :header-rows: 1
@@ -206,12 +257,12 @@ These figures are from ``lib/aslew_typ.lib`` and ``lib/aslew_slow.lib`` as
    * - asdly
      - A
      - 2.10
-     - 2.04
+     - 2.05
      - 284
      - 347
    * - asswd
      - A
-     - 2.03
+     - 2.04
      - 1.98
      - 74
      - 478
@@ -221,20 +272,41 @@ These figures are from ``lib/aslew_typ.lib`` and ``lib/aslew_slow.lib`` as
      - 2.76
      -
      -
+   * - asdff
+     - D
+     - 7.50
+     - 7.48
+     - 303
+     - 1770
+   * - asdff
+     - CLK
+     - 2.40
+     - 2.32
+     -
+     -
+   * - asdff
+     - RN
+     - 4.17
+     - 4.07
+     -
+     -
 
 asdly's leakage hardly rises at slow because most of it is gate current
-through its long load devices, which falls with the lower supply.
+through its long load devices, which falls with the lower supply. asdff's
+leakage is the mean over its states.
 
-Each corner takes 37 ngspice runs. With all eight processors of the
-development machine, ``make lib`` took 13 s of wall time per corner. In a
-clean-clone run of ``.ci/run`` on two processors, typ took 40 s and slow 39 s,
-as its log prints after ``aslew char``.
+Each corner takes 37 ngspice runs for the combinational cells, and asdff adds
+52 runs for its arcs, capacitances and leakage and 108 constraint searches of
+about 12 bisection rounds. With all eight processors of the development
+machine, while benches ran beside it, ``make lib`` took 191 s at typ and 183 s
+at slow. The wall time of a clean-clone run of ``.ci/run`` on two processors
+is in its log after ``aslew char``.
 
 Checks
 ------
 
 signoff's liberty and arcs checks simulate the tables, pin capacitances,
-leakage and energy again at both corners. Two hand checks and the unit tests
+leakage and energy again at both corners. Three hand checks and the unit tests
 run under ctest.
 
 .. list-table::
@@ -246,8 +318,10 @@ run under ctest.
      - asdly's capacitance on A against the gate area on A times the kit's oxide capacitance per area, plus the extracted wiring on A; the Liberty value must lie within 0.7 to 1.4 of it
    * - ``char_delay_plain``
      - asdly's A to Y delays and transitions at 1.28 ns and 0.5 fF against a plain ngspice deck written apart from the characteriser, within 3 % or 2 ps, where rise and fall differ by more than that
+   * - ``char_setup_plain``
+     - asdff's setup time of D against the falling CLK at 40 ps on both, for rising and falling D, against a plain ngspice deck that steps D's arrival by 5 ps; each must agree with the Liberty value within one step plus the search's resolution
    * - unit tests
-     - the result parser on a garbled, a missing and a failed measure and an unsettled output, the worst side state in both orders, the settings and the Verilog writer
+     - the result parser on a garbled, a missing and a failed measure and an unsettled output, the worst side state and the slowest arc in both orders, the bisection's window and bounds, the settings and the Verilog writer
 
 The hand value of the capacitance is 2.53 fF against 2.10 fF in the Liberty.
 It counts the channel at its strong-inversion capacitance and leaves out the

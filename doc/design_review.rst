@@ -184,8 +184,9 @@ yet, so the rule each one sets stands in the part's row of
      - asdff has an asynchronous clear, and EN clears the entry flops, so
        every rise of EN gives a new P.
      - Icarus cases with a one-period EN low pulse, clock running and
-       stopped, and the same on the extracted detector. Not built yet
-       (``plan:review:short_en_low``, ``plan:cell:asdff``).
+       stopped, and the same on the extracted detector. asdff and its clear
+       arcs are signed off, and the cases are not built yet
+       (``plan:review:short_en_low``).
 
 Review of the tapless template
 ==============================

@@ -41,13 +41,14 @@ build() {
 }
 build asdly cells/asdly.sym
 build asswd cells/asswd.sym
+build asdff cells/asdff.sym
 build astap cells/astap.sym
 build asdcap2 cells/asdcap.sym -D tracks=2
 build asdcap3 cells/asdcap.sym -D tracks=3
 ((failures)) && exit 1
 
 # slices between rows of kit cells
-check rows --tap astap "$work/rows" "$slices"/{asdly,asswd,astap,asdcap2,asdcap3}.gds
+check rows --tap astap "$work/rows" "$slices"/{asdly,asswd,asdff,astap,asdcap2,asdcap3}.gds
 printf '%s\n' "$output"
 if ((status == 0)); then
   report "slices beside kit rows" ok

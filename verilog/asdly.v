@@ -11,8 +11,8 @@ module asdly (A, Y, T);
     assign Y = ~A;
 
     specify
-        (A => T) = (0.203, 0.212);
-        (A => Y) = (0.138, 0.134);
+        (A => T) = (0.205, 0.214);
+        (A => Y) = (0.139, 0.135);
     endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module asswd (A, B, S);
     assign S = A & ~B;
 
     specify
-        (A => S) = (0.102, 0.080);
-        (B => S) = (0.061, 0.043);
+        (A => S) = (0.104, 0.081);
+        (B => S) = (0.062, 0.043);
     endspecify
 endmodule
 `endcelldefine
