@@ -21,7 +21,6 @@ def main():
     parser = argparse.ArgumentParser(description="Streams the routed block with the slices' own layouts.")
     parser.add_argument("--def", dest="routed", type=Path, required=True)
     parser.add_argument("--slices", type=Path, required=True, help="folder of the slices' GDS and LEF files")
-    parser.add_argument("--lef", type=Path, action="append", default=[], help="a further LEF that the DEF uses, such as the power grid's vias")
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
 
@@ -34,11 +33,7 @@ def main():
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
     config.map_file = str(LAYER_MAP)
-    for path in arguments.lef:
-        if not path.is_file():
-            fail(f"{path} is missing")
-    config.lef_files = ([str(TECH_LEF)] + [str(path.resolve()) for path in arguments.lef] +
-                        [str(path.resolve()) for path in sorted(arguments.slices.glob("*.lef"))])
+    config.lef_files = [str(TECH_LEF)] + [str(path.resolve()) for path in sorted(arguments.slices.glob("*.lef"))]
     config.read_lef_with_def = False
     layout = db.Layout()
     layout.read(str(arguments.routed), options)
