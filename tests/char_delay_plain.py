@@ -2,6 +2,7 @@ import math
 import re
 import sys
 
+from hand_check import Failure, quantity, read
 from liberty import Library, LibertyError
 
 CELL = "asdly"
@@ -13,29 +14,13 @@ RELATIVE = 0.03
 ABSOLUTE = 2e-12
 PAIRS = [("rise_delay", "cell_rise"), ("fall_delay", "cell_fall"),
          ("rise_transition", "rise_transition"), ("fall_transition", "fall_transition")]
-SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-class Failure(Exception):
-    pass
-
-
-def read(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise Failure(f"{path}: cannot read: {error.strerror}")
 
 
 def deck_parameter(text, name, path):
     found = re.findall(rf"^\.param\b.*\b{name}=(\S+)", text, re.M | re.I)
     if len(found) != 1:
         raise Failure(f"{path}: {len(found)} .param {name}, not one")
-    match = re.fullmatch(r"([0-9.]+(?:e[+-]?\d+)?)([munpf]?)", found[0], re.I)
-    if not match:
-        raise Failure(f"{path}: cannot read {name}={found[0]}")
-    return float(match.group(1)) * SUFFIXES[match.group(2).lower()]
+    return quantity(found[0], name, path)
 
 
 def results(text, path):

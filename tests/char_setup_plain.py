@@ -3,13 +3,13 @@ import re
 import sys
 import tomllib
 
+from hand_check import Failure, quantity, read
 from liberty import Library, LibertyError, number
 
 CELL = "asdff"
 DATA = "D"
 CLOCK = "CLK"
 TIMING_TYPE = "setup_falling"
-SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # the deck's waveform and thresholds, which the Liberty header must state as well
 HEADER = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
           "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
@@ -21,30 +21,11 @@ FAILED_CROSSING = [re.compile(r"^Error: measure\s+(rise_cross|fall_cross)\s"),
 EDGES = [("rise", "D rising", "rise_constraint"), ("fall", "D falling", "fall_constraint")]
 
 
-class Failure(Exception):
-    pass
-
-
-def read(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise Failure(f"{path}: cannot read: {error.strerror}")
-
-
-def quantity(text, what, path):
-    match = re.fullmatch(r"(-?[0-9.]+(?:e[+-]?\d+)?)([munpf]?)", text, re.I)
-    if not match:
-        raise Failure(f"{path}: cannot read {what}={text}")
-    return float(match.group(1)) * SUFFIXES[match.group(2).lower()]
-
-
 def deck_value(text, pattern, what, path):
     found = re.findall(pattern, text, re.M | re.I)
     if len(found) != 1:
         raise Failure(f"{path}: {len(found)} settings of {what}, not one")
-    return quantity(found[0], what, path)
+    return quantity(found[0], what, path, signed=True)
 
 
 def read_deck(path):
