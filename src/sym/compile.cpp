@@ -629,9 +629,9 @@ private:
         const int h = via_ / 2;
         draw("Via1.drawing", v.net, geom::rect(x - h, y - h, x + h, y + h));
         draw("Metal1.drawing", v.net, geom::rect(x - h - via_endcap_, y - h - via_enclosure_, x + h + via_endcap_, y + h + via_enclosure_));
-        const int across = v.horizontal ? via_endcap_ : metal2_enclosure_;
-        const int along = v.horizontal ? metal2_enclosure_ : via_endcap_;
-        draw("Metal2.drawing", v.net, geom::rect(x - h - across, y - h - along, x + h + across, y + h + along));
+        const int sideways = v.horizontal ? via_endcap_ : metal2_enclosure_;
+        const int upwards = v.horizontal ? metal2_enclosure_ : via_endcap_;
+        draw("Metal2.drawing", v.net, geom::rect(x - h - sideways, y - h - upwards, x + h + sideways, y + h + upwards));
     }
 
     // a pin holds a Via1 landing at every track crossing it spans
