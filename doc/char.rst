@@ -306,8 +306,8 @@ Checks
 ------
 
 signoff's liberty and arcs checks simulate the tables, pin capacitances,
-leakage and energy again at both corners. Three hand checks and the unit tests
-run under ctest.
+leakage and energy again at both corners. Three hand checks, a test of their
+inputs and the unit tests run under ctest.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +320,8 @@ run under ctest.
      - asdly's A to Y delays and transitions at 1.28 ns and 0.5 fF against a plain ngspice deck written apart from the characteriser, within 3 % or 2 ps, where rise and fall differ by more than that
    * - ``char_setup_plain``
      - asdff's setup time of D against the falling CLK at 40 ps on both, for rising and falling D, against a plain ngspice deck that steps D's arrival by 5 ps; each must agree with the Liberty value within one step plus the search's resolution
+   * - ``hand_check_inputs``
+     - the two plain-deck checks on a missing log, a line without its value, a value that is not a number or not finite, a missing measure or point, and missing settings, each of which must be refused
    * - unit tests
      - the result parser on a garbled, a missing and a failed measure and an unsettled output, the worst side state and the slowest arc in both orders, the bisection's window and bounds, the settings and the Verilog writer
 
