@@ -154,9 +154,14 @@ shares the output segments' Wp/Wn.
      - 0.50 / 0.13, two in parallel
      - 0.98 / 0.13, two in series
    * - asdff
-     - clock inverters CN = !CLK and CP = !CN
-     - CN or CP, CLK or CN, rail
+     - clock inverter CN = !CLK
+     - CN, CLK, rail
      - 0.30 / 0.13
+     - 0.98 / 0.13
+   * - asdff
+     - clock buffer CP = !CN
+     - CP, CN, rail
+     - 0.50 / 0.13
      - 0.60 / 0.13
    * - asdff
      - master pass gate, on while CLK is high
@@ -224,9 +229,14 @@ slave while it is low, so Q takes D at the falling edge. RN low holds MB high
 through the master NAND2, which the slave passes while CLK is low, and pulls S
 high through the slave clear while CLK is high, with the keeper's nmos stack
 cut by RN in both phases. The master NAND2 and the slave pass gate carry
-0.50 µm nmos, which shortens the least low pulse of CLK at the slow corner by
-about a fifth against 0.30 µm in a schematic simulation with the kit's
-models. The pass-gate input puts the master node behind D while CLK is high,
+0.50 µm nmos, which shortened the least low pulse of CLK at the slow corner
+from 0.275 ns to 0.20 ns against 0.30 µm in a simulation of the schematic with
+the kit's models. The clock inverter's 0.98 µm pmos and the clock buffer's
+0.50 µm nmos drive the clock wiring across the cell. A clock to Q
+simulation of extracted netlists at typ, with ramps of 30 ps from rail to rail
+and 4 fF, gave 265 ps for Q rising and 311 ps for Q falling on an earlier
+layout with 0.60 µm and 0.30 µm there, routed from another seed, and 169 ps
+and 229 ps on the present one. The pass-gate input puts the master node behind D while CLK is high,
 so D's capacitance is several times that of the kit's flop, which takes D on
 a gate. asdly's isolation inverter drives it.
 
