@@ -2,8 +2,8 @@ import math
 import re
 import sys
 
-from hand_check import Failure, quantity, read
-from liberty import Library, LibertyError
+from hand_check import Failure, quantity, read, run
+from liberty import Library
 
 CELL = "asdly"
 INPUT = "A"
@@ -88,7 +88,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (Failure, LibertyError) as error:
-        sys.exit(f"char_delay_plain: {error}")
+    run(main, "char_delay_plain")

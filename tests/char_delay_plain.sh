@@ -16,15 +16,8 @@ for file in "$deck" build/extracted/asdly.spice lib/aslew_typ.lib; do
 done
 command -v ngspice >/dev/null || fail "ngspice is not on the path"
 
-# a fresh run folder
-rm -rf "$run"
-mkdir -p "$run"
-cp "$deck" "$run/deck.sp"
-# $PDK names another kit, so the run folder loads the kit's PSP models itself
-cat >"$run/.spiceinit" <<'END'
-osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
-END
+source tests/lib/run_folder.sh
+fresh_run_folder "$run" "$deck"
 
 # ngspice exits 0 after most errors, so its log is read too
 if ! (cd "$run" && timeout 60 ngspice -b deck.sp >ngspice.log 2>&1); then

@@ -4,7 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-from liberty import Library, LibertyError
+from hand_check import Failure, run
+from liberty import Library
 
 CELL = "asdly"
 PIN = "A"
@@ -21,10 +22,6 @@ CORNER = "mos_tt"
 LOW, HIGH = 0.7, 1.4
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
-
-
-class Failure(Exception):
-    pass
 
 
 def spice_number(text, where):
@@ -206,7 +203,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (Failure, LibertyError) as error:
-        sys.exit(f"char_input_capacitance: {error}")
+    run(main, "char_input_capacitance")

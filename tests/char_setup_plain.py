@@ -3,8 +3,8 @@ import re
 import sys
 import tomllib
 
-from hand_check import Failure, quantity, read
-from liberty import Library, LibertyError, number
+from hand_check import Failure, quantity, read, run
+from liberty import Library, number
 
 CELL = "asdff"
 DATA = "D"
@@ -168,7 +168,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (Failure, LibertyError) as error:
-        sys.exit(f"char_setup_plain: {error}")
+    run(main, "char_setup_plain")

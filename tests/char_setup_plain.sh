@@ -28,15 +28,9 @@ done
 command -v ngspice >/dev/null || fail "ngspice is not on the path"
 
 # a fresh run folder holding the netlist under test
-rm -rf "$run"
-mkdir -p "$run"
-cp "$deck" "$run/deck.sp"
+source tests/lib/run_folder.sh
+fresh_run_folder "$run" "$deck"
 cp "$netlist" "$run/asdff.spice"
-# $PDK names another kit, so the run folder loads the kit's PSP models itself
-cat >"$run/.spiceinit" <<'END'
-osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
-END
 
 # a point that fails to switch leaves a failed measure in the log, so the Python part reads every
 # error line and refuses all but those

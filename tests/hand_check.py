@@ -1,4 +1,7 @@
 import re
+import sys
+
+from liberty import LibertyError
 
 SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -22,3 +25,11 @@ def quantity(text, what, path, signed=False):
     if not match:
         raise Failure(f"{path}: cannot read {what}={text}")
     return float(match.group(1)) * SUFFIXES[match.group(2).lower()]
+
+
+def run(main, name):
+    """Runs a hand check's main and turns a refused input into an exit message."""
+    try:
+        sys.exit(main())
+    except (Failure, LibertyError) as error:
+        sys.exit(f"{name}: {error}")
