@@ -201,10 +201,12 @@ Statements
      - A Metal1 wire through two or more points. Each pair of successive
        points must share the same x or the same y.
    * - ``m2 NET X Y X Y ...``
-     - A Metal2 wire, written as ``m1``.
+     - A Metal2 wire, written as ``m1``. It keeps clear of the rails, as
+       described under Metal2 near the rails.
    * - ``via1 NET X Y [horizontal]``
      - A Via1 cut with its Metal1 and Metal2 landings. With ``horizontal``
-       the Metal2 landing lies along a horizontal Metal2 wire.
+       the Metal2 landing lies along a horizontal Metal2 wire. The Metal2
+       landing keeps clear of the rails in the same way as a wire.
    * - ``pin NET vK tA [tB]``
      - A vertical Metal1 pin on track ``vK`` from track ``tA`` to track
        ``tB``. *NET* must be a port. With one track the pin spans that
@@ -230,6 +232,34 @@ diffusion columns on either side, which keeps Act_b across the break at the
 contacted pitch. Every diffusion needs a device on at least one side, and a
 ``gate`` statement on a column that is a break in both rows is refused.
 asdff uses breaks to join its chains of devices in one row.
+
+Metal2 near the rails
+~~~~~~~~~~~~~~~~~~~~~
+
+A power grid may drop a via stack from Metal4 or TopMetal1 onto either rail of
+a row, anywhere along it. The stack puts a Via1 of V1_a on the rail line with a
+Metal2 pad that reaches V1_c1 above and below the cut, as the Metal2 landing of
+a ``via1`` statement does, so the pad extends V1_a/2 + V1_c1 to either side of
+the rail line. Every Metal2 shape of a row slice, each segment of an ``m2``
+wire and each Metal2 landing of a ``via1``, must keep Mn_b from that pad. With
+the values read from the kit's rule table (V1_a 0.19 µm, V1_c1 0.05 µm, Mn_b
+0.21 µm), no Metal2 comes closer than 0.355 µm to either rail line.
+
+The kit's maximal KLayout deck checks the Metal2 endcap enclosure of Via1 as
+M2.c1, but its rule table holds no value for it. The compiler takes V1_c1, the
+Metal1 endcap enclosure of Via1, which the deck gives the same 0.05 µm, for
+the pad and for its own Metal2 landings.
+
+On the tracks of ``spec.toml`` this leaves Metal2 off ``t0``, ``t1``, ``t8``
+and ``t9``. A wire or a horizontal landing on ``t1`` or ``t8`` comes 0.175 µm
+from the pad, and a vertical landing there 0.13 µm, as ``bash
+tests/sym_errors.sh build/program/aslew`` reports for its ``rail_pad`` cases.
+The nearest that Metal2 can come is a vertical Via1 landing on the contacts of
+the narrowest contacted diffusion of either row, which ``aslew slice
+tests/cases/rail_pad_clear.sym -o rail.gds`` draws 0.34 µm from the pads.
+
+Of the statements that come too close, the compiler reports the first in the
+file, with the least distance of its shapes from either pad.
 
 Position words
 ~~~~~~~~~~~~~~
@@ -534,6 +564,12 @@ Compiling
        ``track WORD lies outside the slice``
    * - Wire segments are horizontal or vertical.
      - ``wire segment I is not horizontal or vertical``
+   * - The Metal2 of a wire or a Via1 landing keeps Mn_b from a Via1 pad on
+       either rail.
+     - ``Metal2 of net NET comes D um from the Metal2 pad of a Via1 on the
+       VSS rail, closer than Mn_b (R um)``, or ``Metal2 of net NET reaches
+       onto the Metal2 pad of a Via1 on the VDD rail, which extends V1_a/2 +
+       V1_c1 (P um) either side of the rail line``
    * - A pin keeps M1_b/2 from both slice sides.
      - ``pin NET comes closer than M1_b/2 to the slice side``
    * - No two nets touch on GatPoly, Cont, Metal1, Via1 or Metal2.
@@ -618,16 +654,19 @@ checked is one the compiler tests the slice against and reports by name.
    * - M1_c1
      - The Metal1 endcap over diffusion, tap and gate contacts.
    * - V1_a
-     - The size of Via1, and the width and end extension of pins.
+     - The size of Via1, and the width and end extension of pins. Half of it
+       enters the reach of a rail's Via1 pad.
    * - V1_c
      - The Metal1 enclosure of Via1 above and below, and the pin width.
    * - V1_c1
      - The Metal1 endcap of Via1 to the left and right, the Metal2 endcap of
-       Via1 above and below, and the pin end extension.
+       Via1 above and below, the reach of a rail's Via1 pad past its cut, and
+       the pin end extension.
    * - Mn_a
      - The width of ``m2`` wires.
    * - Mn_b
-     - The Metal2 notch filling.
+     - The Metal2 notch filling, and the least distance of Metal2 from a
+       rail's Via1 pad, checked.
    * - Mn_c
      - The Metal2 enclosure of Via1 to the left and right.
    * - NW_c

@@ -26,7 +26,7 @@ run() {
 }
 
 # good cases write all three files
-for case in "$root/cells/asswd.sym" "$root/cells/asdff.sym" "$root/cells/astap.sym" "$root/cells/asdcap.sym" "$root/tests/cases/inv.sym"; do
+for case in "$root/cells/asswd.sym" "$root/cells/asdff.sym" "$root/cells/astap.sym" "$root/cells/asdcap.sym" "$root/tests/cases/inv.sym" "$root/tests/cases/rail_pad_clear.sym"; do
   name=${case#"$root"/}
   run "$case"
   if ((status != 0)); then
@@ -39,9 +39,12 @@ for case in "$root/cells/asswd.sym" "$root/cells/asdff.sym" "$root/cells/astap.s
 done
 
 # each broken case says on its first line where the fault is: "# line N: ..." or "# whole file: ..."
+# and may give in double quotes a part of the message it expects
 for case in "$root"/tests/cases/sym/*.sym; do
   name=${case#"$root"/}
   first=$(head -n 1 "$case")
+  expected=
+  [[ $first =~ \"([^\"]+)\" ]] && expected=${BASH_REMATCH[1]}
   if [[ $first =~ ^\#\ line\ ([0-9]+): ]]; then
     where="$case:${BASH_REMATCH[1]}:"
   elif [[ $first =~ ^\#\ whole\ file: ]]; then
@@ -57,6 +60,8 @@ for case in "$root"/tests/cases/sym/*.sym; do
     report "$name" "crashed with status $status: $message"
   elif [[ $message != *"$where"* ]]; then
     report "$name" "expected '$where' in: $message"
+  elif [[ $message != *"$expected"* ]]; then
+    report "$name" "expected '$expected' in: $message"
   elif [[ $where == "$case: " && $message == *"$case:"[0-9]* ]]; then
     report "$name" "names a line for a whole-file fault: $message"
   elif ((${#left[@]})); then

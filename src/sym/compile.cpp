@@ -1,6 +1,7 @@
 #include "sym/compile.hpp"
 
 #include "util/error.hpp"
+#include "util/format.hpp"
 
 #include <algorithm>
 #include <array>
@@ -115,6 +116,7 @@ public:
         for (const Wire& w : source_.wires) draw_wire(w);
         for (const Via& v : source_.vias) draw_via(v);
         for (const Pin& p : source_.pins) draw_pin(p);
+        check_rail_pads();
         close_notches("Metal1.drawing", metal1_space_);
         close_notches("Metal2.drawing", metal2_space_);
         check_shorts();
@@ -618,9 +620,10 @@ private:
             const auto [x0, y0] = points[i - 1];
             const auto [x1, y1] = points[i];
             if (x0 != x1 && y0 != y1) fail(w.line, "wire segment " + std::to_string(i) + " is not horizontal or vertical");
-            draw(layer, w.net,
-                 geom::rect(std::min(x0, x1) - half, std::min(y0, y1) - half, std::max(x0, x1) + half,
-                            std::max(y0, y1) + half));
+            const Rect r = geom::rect(std::min(x0, x1) - half, std::min(y0, y1) - half, std::max(x0, x1) + half,
+                                      std::max(y0, y1) + half);
+            draw(layer, w.net, r);
+            if (w.metal == 2) metal2_.push_back({w.line, w.net, r});
         }
     }
 
@@ -631,7 +634,9 @@ private:
         draw("Metal1.drawing", v.net, geom::rect(x - h - via_endcap_, y - h - via_enclosure_, x + h + via_endcap_, y + h + via_enclosure_));
         const int sideways = v.horizontal ? via_endcap_ : metal2_enclosure_;
         const int upwards = v.horizontal ? metal2_enclosure_ : via_endcap_;
-        draw("Metal2.drawing", v.net, geom::rect(x - h - sideways, y - h - upwards, x + h + sideways, y + h + upwards));
+        const Rect landing = geom::rect(x - h - sideways, y - h - upwards, x + h + sideways, y + h + upwards);
+        draw("Metal2.drawing", v.net, landing);
+        metal2_.push_back({v.line, v.net, landing});
     }
 
     // a pin holds a Via1 landing at every track crossing it spans
@@ -650,6 +655,36 @@ private:
         draw("Metal1.pin", r);
         out_.labels.push_back({p.net, (boost::polygon::xl(r) + boost::polygon::xh(r)) / 2 / grid_ * grid_,
                                (boost::polygon::yl(r) + boost::polygon::yh(r)) / 2 / grid_ * grid_});
+    }
+
+    // A power grid may drop a via stack onto either rail anywhere along it, with a Metal2 pad of the size
+    // this compiler gives a Via1 landing, and every Metal2 keeps Mn_b from that pad. Of the statements that
+    // break this, the first in the file is reported, with the least distance of its shapes.
+    void check_rail_pads() const {
+        const int reach = via_ / 2 + via_endcap_;
+        const Metal2* worst = nullptr;
+        int worst_gap = 0;
+        std::string worst_rail;
+        for (const Metal2& m : metal2_) {
+            if (worst && worst->line < m.line) continue;
+            for (const auto& [rail, y] : {std::pair<std::string, int>{"VSS", 0}, {"VDD", out_.height}}) {
+                const int gap = std::max(boost::polygon::yl(m.shape) - (y + reach), (y - reach) - boost::polygon::yh(m.shape));
+                if (gap >= metal2_space_) continue;
+                if (!worst || m.line < worst->line || gap < worst_gap) {
+                    worst = &m;
+                    worst_gap = gap;
+                    worst_rail = rail;
+                }
+            }
+        }
+        if (!worst) return;
+        const std::string pad = "the Metal2 pad of a Via1 on the " + worst_rail + " rail";
+        if (worst_gap <= 0) {
+            fail(worst->line, "Metal2 of net " + worst->net + " reaches onto " + pad + ", which extends V1_a/2 + V1_c1 (" +
+                                  significant(reach / 1000.0, 6) + " um) either side of the rail line");
+        }
+        fail(worst->line, "Metal2 of net " + worst->net + " comes " + significant(worst_gap / 1000.0, 6) + " um from " + pad +
+                              ", closer than Mn_b (" + significant(metal2_space_ / 1000.0, 6) + " um)");
     }
 
     // fills the notches that joined shapes of one net leave, which the kit measures as spaces
@@ -711,6 +746,13 @@ private:
     std::vector<Rect> taps_;
     std::vector<GatePart> gates_;
     std::map<std::pair<char, int>, int> centre_;
+
+    struct Metal2 {
+        int line = 0;
+        std::string net;
+        Rect shape;
+    };
+    std::vector<Metal2> metal2_;
 };
 
 }

@@ -1,0 +1,17 @@
+# line 17: the Metal2 landing of the via1 on track t8 reaches V1_c1 above it and comes 0.13 um from a Via1 pad on the VDD rail ("comes 0.13 um from the Metal2 pad of a Via1 on the VDD rail")
+cell inv
+pitches 3
+
+input A
+output Y
+
+nmos 500 VSS A Y
+pmos 980 VDD A Y
+
+gate A 1 t4 left
+
+m1 Y c2 n c2 p
+pin A v0 t3 t4
+pin Y v1 t3 t5
+
+via1 Y c2 t8

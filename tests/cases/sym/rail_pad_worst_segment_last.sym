@@ -1,0 +1,17 @@
+# line 17: the second segment of the wire reaches onto a Via1 pad on the VDD rail, worse than the first at 0.175 um ("reaches onto the Metal2 pad of a Via1 on the VDD rail")
+cell inv
+pitches 3
+
+input A
+output Y
+
+nmos 500 VSS A Y
+pmos 980 VDD A Y
+
+gate A 1 t4 left
+
+m1 Y c2 n c2 p
+pin A v0 t3 t4
+pin Y v1 t3 t5
+
+m2 Y c0 t8 c2 t8 c2 t9
