@@ -66,8 +66,13 @@ ARCS = [
 AREAS = [("asswd", "sg13g2_nor2b_1"), ("asdly", "sg13g2_dlygate4sd1_1")]
 
 KIT_FLOP = "sg13g2_dfrbp_1"
-# the whole cycles in the energy window of flop.sp.in
+CLOCK_PERIOD = 4e-9
+# the whole cycles in each energy and charge window of flop.sp.in
 FLOP_CYCLES = 4
+# D held at each level with the clock running: the flops of flop.sp.in that hold it, and their window
+D_STILL = {"low": ("fall", 7.5e-9, 23.5e-9), "high": ("rise", 23.5e-9, 39.5e-9)}
+# the pins whose capacitance the bench measures, by their names in asdff and in the kit's flop
+FLOP_PINS = {"d": ("D", "D"), "clk": ("CLK", "CLK"), "rn": ("RN", "RESET_B")}
 PUSH_OUT = 0.10
 # an output within this fraction of the supply from its rail has settled, as in aslew char
 SETTLED = 0.01
@@ -110,7 +115,24 @@ def check_netlist(cell, path=None):
     raise Failure(f"{path}: holds no .subckt {cell}")
 
 
-def write_deck(template, corner, folder, netlists=None):
+def deck_measures(text):
+    # a control loop's measures repeat in the log, and their values come from its echo lines instead
+    measures, depth = {}, 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "while":
+            depth += 1
+        elif words[0] == "end" and depth:
+            depth -= 1
+        elif len(words) > 3 and words[0] == "meas" and words[1] == "tran" and re.fullmatch(r"\w+", words[2]):
+            if not depth:
+                measures[words[2].lower()] = words[3].lower()
+    return measures
+
+
+def write_deck(template, corner, folder, netlists=None, extra=None):
     models, osdi = kit_paths()
     values = {
         "CORNER": corner.describe(),
@@ -122,6 +144,7 @@ def write_deck(template, corner, folder, netlists=None):
         "HALF": f"{corner.supply * 0.5:g}",
         "LOW": f"{corner.supply * 0.2:g}",
         "HIGH": f"{corner.supply * 0.8:g}",
+        **(extra or {}),
     }
     text = template.read_text()
     for cell in re.findall(r"^\.include @EXTRACTED@/(\w+)\.spice", text, re.M):
@@ -134,7 +157,7 @@ def write_deck(template, corner, folder, netlists=None):
     if unknown:
         raise Failure(f"{template}: unknown placeholders {', '.join(unknown)}")
     deck = re.sub(r"@(\w+)@", lambda match: values[match.group(1)], text)
-    names = {name: kind.lower() for name, kind in re.findall(r"^meas\s+tran\s+(\w+)\s+(\w+)", deck, re.M)}
+    names = deck_measures(deck)
     if not names:
         raise Failure(f"{template}: holds no measure")
     if folder.exists():
@@ -146,11 +169,11 @@ def write_deck(template, corner, folder, netlists=None):
     return names
 
 
-def run_ngspice(template, corner, folder, netlists=None, expected_failures=None):
+def run_ngspice(template, corner, folder, netlists=None, expected_failures=None, extra=None):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise Failure("ngspice is not on the path")
-    names = write_deck(template, corner, folder, netlists)
+    names = write_deck(template, corner, folder, netlists, extra)
     deck = folder / "deck.sp"
     log = folder / "ngspice.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -159,33 +182,45 @@ def run_ngspice(template, corner, folder, netlists=None, expected_failures=None)
         status = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, env=environment).returncode
     seconds = time.monotonic() - start
-    text = log.read_text(errors="replace")
     if status != 0:
         raise Failure(f"{deck}: ngspice exited with status {status}, see {log}")
+    return read_log(deck, log, names, expected_failures), seconds
+
+
+def read_log(deck, log, names, expected_failures=None):
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise Failure(f"{deck}: cannot read {log}: {error.strerror}")
     complaints = [line.strip() for line in text.splitlines() if ("failed" in line or "Error" in line)
                   and not (expected_failures and expected_failures.search(line))]
     if complaints:
         raise Failure(f"{deck}: ngspice reports:\n  " + "\n  ".join(complaints))
     found = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         match = re.match(r"^(\w+)\s*=\s+(\S+)", line)
-        if match:
-            found[match.group(1).lower()] = match.group(2)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name in found and name in names:
+            raise Failure(f"{deck}: measure {name} appears twice in {log}, at lines {found[name][0]} and {number}")
+        found[name] = (number, match.group(2))
     results = {}
-    for name in names:
+    for name, kind in names.items():
         if name not in found:
             raise Failure(f"{deck}: measure {name} is missing from {log}")
+        number, word = found[name]
         try:
-            value = float(found[name])
+            value = float(word)
         except ValueError:
-            raise Failure(f"{deck}: measure {name} reads {found[name]!r}, not a number")
+            raise Failure(f"{deck}: measure {name} reads {word!r} at {log}:{number}, not a number")
         if not math.isfinite(value):
-            raise Failure(f"{deck}: measure {name} is {value:g}")
+            raise Failure(f"{deck}: measure {name} is {value:g} at {log}:{number}")
         # an integral may be negative, since an input edge can push charge back into VDD
-        if names[name] == "trig" and value <= 0:
+        if kind == "trig" and value <= 0:
             raise Failure(f"{deck}: delay {name} is {value:g}, not a positive figure")
         results[name] = value
-    return results, seconds
+    return results
 
 
 def lef_width(path, macro):
@@ -223,6 +258,14 @@ def femtojoules(value):
     return f"{value * 1e15:.2f}"
 
 
+def femtocoulombs(value):
+    return f"{value * 1e15:.2f}".replace("-0.00", "0.00")
+
+
+def femtofarads(value):
+    return f"{value * 1e15:.2f}"
+
+
 def picowatts(value):
     return f"{value * 1e12:.1f}"
 
@@ -233,8 +276,8 @@ def ratio(ours, theirs):
     return f"{ours / theirs:.2f}"
 
 
-def stage(name, corner):
-    folder = RUNS / f"stage-{name}"
+def stage(name, corner, runs):
+    folder = runs / f"stage-{name}"
     values, seconds = run_ngspice(BENCHES / "stage_delay.sp.in", corner, folder)
     rise = (values["stage3_rise"] + values["stage4_rise"]) / 2
     fall = (values["stage3_fall"] + values["stage4_fall"]) / 2
@@ -262,8 +305,8 @@ def stage(name, corner):
     return folder, text
 
 
-def compare(name, corner):
-    folder = RUNS / f"compare-{name}"
+def compare(name, corner, runs):
+    folder = runs / f"compare-{name}"
     values, seconds = run_ngspice(BENCHES / "compare.sp.in", corner, folder)
 
     delays = [["arc", "rise (ps)", "fall (ps)", "rise ratio", "fall ratio"]]
@@ -372,13 +415,43 @@ def setup(points, key, supply, reference, log):
     return arrival, delay
 
 
-def flop(name, corner, netlist, kit_netlist, lef):
-    folder = RUNS / f"flop-{name}"
+def d_charge_measures():
+    lines = []
+    for level, (instance, start, stop) in D_STILL.items():
+        if not math.isclose(stop - start, FLOP_CYCLES * CLOCK_PERIOD):
+            raise Failure(f"the window of D held {level} is not {FLOP_CYCLES} clock cycles")
+        for cell in ("ours", "kit"):
+            lines.append(f"meas tran {cell}_{level}_d_charge integ i(vd_{cell}_{instance}) "
+                         f"from={start * 1e9:g}n to={stop * 1e9:g}n")
+    return "\n".join(lines)
+
+
+def d_charges(values):
+    # a source's current is positive while charge flows into it from the flop
+    return {f"{cell}_{level}_d_charge": values[f"{cell}_{level}_d_charge"] / FLOP_CYCLES
+            for level in D_STILL for cell in ("ours", "kit")}
+
+
+def pin_capacitance(values, cell, pin, supply, deck):
+    # the charge that the pin's source delivers on its rising edge and takes back on its falling one
+    delivered = -values[f"{cell}_{pin}_rise_charge"]
+    returned = values[f"{cell}_{pin}_fall_charge"]
+    if not (delivered > 0 and returned > 0):
+        label = f"asdff {FLOP_PINS[pin][0]}" if cell == "ours" else f"{KIT_FLOP} {FLOP_PINS[pin][1]}"
+        raise Failure(f"{deck}: {label} takes {delivered * 1e15:.3f} fC on its rising edge and "
+                      f"gives back {returned * 1e15:.3f} fC on its falling edge, not both positive")
+    return (delivered + returned) / (2 * supply)
+
+
+def flop(name, corner, netlist, kit_netlist, lef, runs):
+    folder = runs / f"flop-{name}"
     kit_lef = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
     figures = {"ours_area": lef_width(lef / "asdff.lef", "asdff") * ROW_HEIGHT,
                "kit_area": lef_width(kit_lef, KIT_FLOP) * ROW_HEIGHT}
     netlists = {"ASDFF": ("asdff", netlist), "KIT": (KIT_FLOP, kit_netlist)}
-    values, seconds = run_ngspice(BENCHES / "flop.sp.in", corner, folder, netlists, PROBE_FAILURE)
+    values, seconds = run_ngspice(BENCHES / "flop.sp.in", corner, folder, netlists, PROBE_FAILURE,
+                                  {"D_CHARGE_MEASURES": d_charge_measures()})
+    figures.update(d_charges(values))
     points = sweep_points(folder)
     log = folder / "ngspice.log"
 
@@ -394,9 +467,15 @@ def flop(name, corner, netlist, kit_netlist, lef):
             arrival, delay = setup(points, f"{cell}_{edge}", corner.supply, delay, log)
             figures[f"{cell}_setup_{edge}"] = arrival
             figures[f"{cell}_setup_delay_{edge}"] = delay
-        # a supply's current is negative while it delivers charge
+        # a source's current is negative while it delivers charge
         for state in ("toggle", "still"):
-            figures[f"{cell}_{state}_energy"] = -values[f"{cell}_{state}_charge"] * corner.supply / FLOP_CYCLES
+            supply = -values[f"{cell}_{state}_charge"] * corner.supply / FLOP_CYCLES
+            inputs = -values[f"{cell}_{state}_input_energy"] / FLOP_CYCLES
+            figures[f"{cell}_{state}_supply_energy"] = supply
+            figures[f"{cell}_{state}_input_energy"] = inputs
+            figures[f"{cell}_{state}_energy"] = supply + inputs
+        for pin in FLOP_PINS:
+            figures[f"{cell}_{pin}_capacitance"] = pin_capacitance(values, cell, pin, corner.supply, folder / "deck.sp")
         for level in ("low", "high"):
             figures[f"{cell}_{level}_leakage"] = -values[f"{cell}_{level}_current"] * corner.supply
 
@@ -405,26 +484,43 @@ def flop(name, corner, netlist, kit_netlist, lef):
 
     rows = [
         ("Area (µm²)", figures["ours_area"], figures["kit_area"], lambda value: f"{value:.3f}"),
+        ("D capacitance, master transparent (fF)", figures["ours_d_capacitance"], figures["kit_d_capacitance"],
+         femtofarads),
+        ("CLK capacitance (fF)", figures["ours_clk_capacitance"], figures["kit_clk_capacitance"], femtofarads),
+        ("RN or RESET_B capacitance (fF)", figures["ours_rn_capacitance"], figures["kit_rn_capacitance"],
+         femtofarads),
         ("Clock to Q, Q rising (ps)", figures["ours_clock_rise"], figures["kit_clock_rise"], picoseconds),
         ("Clock to Q, Q falling (ps)", figures["ours_clock_fall"], figures["kit_clock_fall"], picoseconds),
         ("Setup plus clock to Q, D rising (ps)", setup_plus("ours", "rise"), setup_plus("kit", "rise"), picoseconds),
         ("Setup plus clock to Q, D falling (ps)", setup_plus("ours", "fall"), setup_plus("kit", "fall"), picoseconds),
         ("Energy per cycle, D toggling (fJ)", figures["ours_toggle_energy"], figures["kit_toggle_energy"], femtojoules),
         ("Energy per cycle, D still (fJ)", figures["ours_still_energy"], figures["kit_still_energy"], femtojoules),
+        ("Net charge into D per cycle, D low (fC)", figures["ours_low_d_charge"], figures["kit_low_d_charge"],
+         femtocoulombs),
+        ("Net charge into D per cycle, D high (fC)", figures["ours_high_d_charge"], figures["kit_high_d_charge"],
+         femtocoulombs),
         ("Leakage, D low (pW)", figures["ours_low_leakage"], figures["kit_low_leakage"], picowatts),
         ("Leakage, D high (pW)", figures["ours_high_leakage"], figures["kit_high_leakage"], picowatts),
     ]
+    # a net charge may be of either sign and near zero, so it has no ratio
+    def row_ratio(label, ours, theirs):
+        return "n/a" if label.startswith("Net charge") else ratio(ours, theirs)
+
     summary = [["figure", "asdff", KIT_FLOP, "ratio"]]
-    summary += [[label, form(ours), form(theirs), ratio(ours, theirs)] for label, ours, theirs, form in rows]
+    summary += [[label, form(ours), form(theirs), row_ratio(label, ours, theirs)] for label, ours, theirs, form in rows]
     details = [["D edge", "asdff setup (ps)", "asdff clock to Q (ps)", "kit setup (ps)", "kit clock to Q (ps)"]]
     for edge, label in (("rise", "rising"), ("fall", "falling")):
         details.append([label] + [picoseconds(figures[f"{cell}_{kind}_{edge}"])
                                   for cell in ("ours", "kit") for kind in ("setup", "setup_delay")])
     steps = [point["arrival"] for point in points]
+    energies = [["D", "asdff supply (fJ)", "asdff inputs (fJ)", "kit supply (fJ)", "kit inputs (fJ)"]]
+    for state, label in (("toggle", "toggling"), ("still", "still")):
+        energies.append([label] + [femtojoules(figures[f"{cell}_{state}_{part}_energy"])
+                                   for cell in ("ours", "kit") for part in ("supply", "input")])
 
     # list-table rows for the cells page, in its column order
     doc = "".join(f"   * - {label}\n     - {name}\n     - {form(ours)}\n     - {form(theirs)}\n"
-                  f"     - {ratio(ours, theirs)}\n" for label, ours, theirs, form in rows)
+                  f"     - {row_ratio(label, ours, theirs)}\n" for label, ours, theirs, form in rows)
     (folder / "rows.rst").write_text(doc)
 
     text = "\n".join([
@@ -440,7 +536,15 @@ def flop(name, corner, netlist, kit_netlist, lef):
         f"{steps[0] * 1e12:.0f} ps to {steps[-1] * 1e12:.0f} ps, and the clock to Q there",
         table(details),
         "",
-        f"energy over {FLOP_CYCLES} clock cycles of 4 ns, with D toggling every cycle or held low",
+        f"energy per cycle over {FLOP_CYCLES} clock cycles of {CLOCK_PERIOD * 1e9:g} ns, with D toggling every "
+        "cycle or held low, from the flop's supply and from its D, CLK and RN sources",
+        table(energies),
+        "",
+        "pin capacitance, the mean of the charge that the pin's source delivers on its rising edge and takes back",
+        "on its falling edge, each within 1 ns, over the supply, with D measured while the master is transparent,",
+        "CLK with D low, and RN or RESET_B with D and Q low while the master is transparent",
+        f"net charge into D's source per cycle over {FLOP_CYCLES} cycles with D still and the clock running, "
+        "positive into the source",
         "leakage with CLK high (the kit's CLK low) after 100 us",
         "",
         f"ngspice wall time {seconds:.0f} s",
@@ -459,14 +563,16 @@ def main():
     parser.add_argument("--kit-netlist", type=Path, default=EXTRACTED / f"{KIT_FLOP}.spice",
                         help=f"flop only: a netlist holding {KIT_FLOP}")
     parser.add_argument("--lef", type=Path, default=SLICES, help="flop only: the folder of asdff.lef")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="the folder that holds each run's folder")
     arguments = parser.parse_args()
     corner = CORNERS[arguments.corner]
     try:
         if arguments.bench == "flop":
-            folder, text = flop(arguments.corner, corner, arguments.netlist, arguments.kit_netlist, arguments.lef)
+            folder, text = flop(arguments.corner, corner, arguments.netlist, arguments.kit_netlist, arguments.lef,
+                                arguments.runs)
         else:
             run = stage if arguments.bench == "stage" else compare
-            folder, text = run(arguments.corner, corner)
+            folder, text = run(arguments.corner, corner, arguments.runs)
     except Failure as failure:
         sys.exit(f"bench {arguments.bench} {arguments.corner}: {failure}")
     (folder / "report.txt").write_text(text + "\n")

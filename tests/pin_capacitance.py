@@ -1,0 +1,153 @@
+import os
+import sys
+from pathlib import Path
+
+from char_input_capacitance import (CARDS, CORNER, HIGH, LOW, card_parameters, card_value, corner_parameters,
+                                    oxide_capacitances, read_lines, spice_number)
+from hand_check import Failure, run
+from liberty import Library
+
+# JUNCAP2 zero-bias capacitances: the bottom per area, and the sidewalls along STI and along the gate per length
+JUNCTIONS = {"cjorbot": (1e-4, 3e-3), "cjorsti": (1e-12, 1e-10), "cjorgat": (1e-12, 1e-10)}
+
+
+def subcircuit(path, cell, pin):
+    bodies, body = [], None
+    for number, line in read_lines(path):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            if pin not in words[2:]:
+                raise Failure(f"{path}:{number}: subckt {cell} has no port {pin}")
+            body = []
+        elif words[0].lower() == ".ends" and body is not None:
+            bodies.append(body)
+            body = None
+        elif body is not None:
+            body.append((number, words))
+    if len(bodies) != 1:
+        raise Failure(f"{path}: {len(bodies)} complete subckts {cell}, not one")
+    return bodies[0]
+
+
+def device_number(parameters, key, where, model, default=None):
+    if key not in parameters and default is None:
+        raise Failure(f"{where}: {model} has no {key}=")
+    return spice_number(parameters.get(key, default), where)
+
+
+def netlist_terms(path, cell, pin):
+    """Gate area and diffusion on the pin by kit device, and the wiring capacitance on it."""
+    areas = {name: 0.0 for name in CARDS}
+    diffusions = {name: [] for name in CARDS}
+    wiring = 0.0
+    touching = capacitors = 0
+    for number, words in subcircuit(path, cell, pin):
+        where = f"{path}:{number}"
+        kind = words[0][0].lower()
+        if kind == "x":
+            positional = [w for w in words[1:] if "=" not in w]
+            parameters = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            model = positional[-1]
+            if model not in CARDS:
+                continue
+            if len(positional) != 5:
+                raise Failure(f"{where}: {model} needs four nodes, found {positional[:-1]}")
+            drain, gate, source = positional[:3]
+            if pin not in (drain, gate, source):
+                continue
+            touching += 1
+            width = device_number(parameters, "w", where, model)
+            multiplier = device_number(parameters, "m", where, model, "1")
+            if gate == pin:
+                areas[model] += width * device_number(parameters, "l", where, model) * multiplier
+            for node, side in ((drain, "d"), (source, "s")):
+                if node == pin:
+                    area = device_number(parameters, f"a{side}", where, model)
+                    perimeter = device_number(parameters, f"p{side}", where, model)
+                    diffusions[model].append((area, perimeter, width, multiplier, where))
+        elif kind == "c":
+            if len(words) < 4:
+                raise Failure(f"{where}: a capacitor needs two nodes and a value")
+            if words[1:3].count(pin) == 1:
+                wiring += spice_number(words[3], where)
+                capacitors += 1
+    if not touching:
+        raise Failure(f"{path}: no kit device in {cell} has its gate, drain or source on {pin}")
+    if not capacitors:
+        raise Failure(f"{path}: no extracted capacitor in {cell} touches {pin}")
+    return areas, diffusions, wiring
+
+
+# With SWJUNCAP 3 in the cards, PSP takes AS as the bottom area, PS less W as the perimeter along STI
+# and W as the perimeter along the gate.
+def junction_capacitances(models):
+    corner = corner_parameters(models / "cornerMOSlv.lib")
+    cards = models / "sg13g2_moslv_parm.lib"
+    result = {}
+    for device, card in CARDS.items():
+        number, parameters = card_parameters(cards, card)
+        where = f"{cards}:{number}: {card}"
+        if parameters.get("swjuncap") is None or card_value(parameters["swjuncap"], corner, where) != 3:
+            raise Failure(f"{where}: swjuncap is not 3, so AS and PS would mean other areas and perimeters")
+        values = {}
+        for key, (low, high) in JUNCTIONS.items():
+            if key not in parameters:
+                raise Failure(f"{where} has no {key}")
+            values[key] = card_value(parameters[key], corner, f"{where} {key}")
+            if not low < values[key] < high:
+                raise Failure(f"{where}: {key} {values[key]:g} lies outside {low:g} to {high:g}")
+        result[device] = values
+    return result
+
+
+def main():
+    if len(sys.argv) != 5:
+        sys.exit("usage: pin_capacitance.py LIBERTY NETLIST CELL PIN")
+    liberty_path, netlist_path, cell, pin = sys.argv[1:]
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise Failure("PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+    oxides = oxide_capacitances(models)
+    junctions = junction_capacitances(models)
+    areas, diffusions, wiring = netlist_terms(netlist_path, cell, pin)
+    hand = wiring
+    for device in CARDS:
+        thickness, per_area = oxides[device]
+        gate = areas[device] * per_area
+        hand += gate
+        print(f"{device}: Cox {per_area * 1e3:.2f} fF/um^2, gate area {areas[device] * 1e12:.4f} um^2, "
+              f"{gate * 1e15:.4f} fF")
+        card = junctions[device]
+        for area, perimeter, width, multiplier, where in diffusions[device]:
+            bottom = card["cjorbot"] * area
+            sti = card["cjorsti"] * max(perimeter - width, 0.0)
+            edge = card["cjorgat"] * width
+            junction = (bottom + sti + edge) * multiplier
+            hand += junction
+            print(f"{device} diffusion at {where}: {area * 1e12:.4f} um^2 at {card['cjorbot'] * 1e3:.3f} fF/um^2, "
+                  f"{max(perimeter - width, 0.0) * 1e6:.3f} um along STI at {card['cjorsti'] * 1e9:.4f} fF/um, "
+                  f"{width * 1e6:.3f} um along the gate at {card['cjorgat'] * 1e9:.4f} fF/um, {junction * 1e15:.4f} fF")
+    print(f"wiring on {pin}: {wiring * 1e15:.4f} fF")
+    print(f"hand value: {hand * 1e15:.4f} fF")
+
+    library = Library(liberty_path)
+    failures = 0
+    for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        value = library.pin_number(cell, pin, attribute) * library.capacitance_unit
+        ratio = value / hand
+        verdict = "ok" if LOW <= ratio <= HIGH else f"FAIL, outside {LOW} to {HIGH}"
+        failures += verdict != "ok"
+        print(f"{cell}/{pin} {attribute}: {value * 1e15:.4f} fF, {ratio:.3f} of the hand value, {verdict}")
+    if failures:
+        print(f"pin_capacitance: {failures} of 3 capacitances of {cell}/{pin} are not within "
+              f"{LOW} to {HIGH} of the hand value", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    run(main, "pin_capacitance")
