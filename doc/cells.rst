@@ -37,8 +37,8 @@ wide, on the site ``aslew_slice``.
      - D flip-flop on the falling edge of CLK, Q = D and QN = !D, with the
        asynchronous active-low clear RN forcing Q low and QN high
      - D, CLK, RN, Q, QN, VDD, VSS
-     - 21
-     - 10.5
+     - 27
+     - 13.5
    * - astap
      - the tap cell, a ptap to VSS and an ntap to VDD
      - VDD, VSS
@@ -90,28 +90,29 @@ side and 0.5 µm apart.
      - v3
      - t3 to t4
    * - asdff
-     - QN
-     - v0
-     - t2 to t7
-   * - asdff
      - Q
-     - v2
+     - v0
      - t6 to t7
    * - asdff
-     - RN
-     - v9
-     - t3 to t4
-   * - asdff
-     - D
-     - v14
+     - QN
+     - v3
      - t5 to t6
    * - asdff
      - CLK
-     - v20
-     - t3 to t5
+     - v8
+     - t3 to t4
+   * - asdff
+     - RN
+     - v10
+     - t4 to t5
+   * - asdff
+     - D
+     - v15
+     - t3 to t4
 
-asdff's D and RN also reach the block's router through Metal2 wires of their
-own nets, which the LEF lists with their pins.
+asdff's D, RN and CLK also reach the block's router through Metal2 wires of
+their own nets, which the LEF lists with their pins. Over Q and QN the cell
+keeps Metal2 free at one crossing of each pin.
 
 Devices
 -------
@@ -159,30 +160,45 @@ shares the output segments' Wp/Wn.
      - 0.30 / 0.13
      - 0.98 / 0.13
    * - asdff
+     - slave clock inverter CM = !CLK
+     - CM, CLK, rail
+     - 0.30 / 0.13
+     - 0.60 / 0.13
+   * - asdff
      - clock buffer CP = !CN
      - CP, CN, rail
      - 0.50 / 0.13
      - 0.60 / 0.13
    * - asdff
+     - input NAND2, DB = !(D & RN)
+     - DB, D or RN, rail
+     - 0.42 / 0.13, two in series, RN next to DB
+     - 0.42 / 0.13, two in parallel
+   * - asdff
      - master pass gate, on while CLK is high
-     - MA, CP (nmos) and CN (pmos), D
-     - 0.30 / 0.13
-     - 0.60 / 0.13
+     - MA, CP (nmos) and CN (pmos), DB
+     - 0.42 / 0.13
+     - 0.42 / 0.13
    * - asdff
-     - master NAND2, MB = !(MA & RN)
-     - MB, MA or RN, rail
-     - 0.50 / 0.13, two in series
-     - 0.60 / 0.13, two in parallel
-   * - asdff
-     - master keeper, MA = !MB while CLK is low
-     - MA, CN and MB (nmos), CP and MB (pmos), rail
-     - 0.30 / 0.13, two in series
-     - 0.60 / 0.13, two in series
-   * - asdff
-     - slave pass gate, on while CLK is low
-     - S, CN (nmos) and CP (pmos), MB
+     - master inverter MB = !MA
+     - MB, MA, rail
      - 0.50 / 0.13
      - 0.60 / 0.13
+   * - asdff
+     - master keeper, MA = !(MB & RN) while CLK is low
+     - MA, MB, RN and CN (nmos from MA), CP and MB (pmos from MA), rail
+     - 0.30 / 0.13, three in series
+     - 0.42 / 0.13, two in series
+   * - asdff
+     - master clear, MA high while RN is low
+     - MA, RN, VDD
+     - none
+     - 0.42 / 0.13
+   * - asdff
+     - slave clocked inverter, S = !MB while CLK is low
+     - S, CM and MB (nmos from S), MB and CLK (pmos from S), rail
+     - 0.50 / 0.13, two in series
+     - 0.84 / 0.13, two in series
    * - asdff
      - slave inverter SB = !S
      - SB, S, rail
@@ -190,14 +206,14 @@ shares the output segments' Wp/Wn.
      - 0.60 / 0.13
    * - asdff
      - slave keeper, S = !SB while CLK is high and RN is high
-     - S, CP, RN and SB (nmos), CN and SB (pmos), rail
+     - S, RN, SB and CLK (nmos from S), CM and SB (pmos from S), rail
      - 0.30 / 0.13, three in series
-     - 0.60 / 0.13, two in series
+     - 0.42 / 0.13, two in series
    * - asdff
      - slave clear, S high while RN is low
      - S, RN, VDD
      - none
-     - 0.60 / 0.13
+     - 0.42 / 0.13
    * - asdff
      - output inverters Q = !S and QN = !SB
      - Q or QN, S or SB, rail
@@ -223,29 +239,30 @@ devices of their first, two-pitch drawing. Only their placement and wiring
 changed, so the stage delay is unchanged to first order, and the
 characterisation measures it.
 
-asdff is a static master-slave flop of pass gates with the clock inverted
-twice inside the cell. The master is transparent while CLK is high and the
-slave while it is low, so Q takes D at the falling edge. RN low holds MB high
-through the master NAND2, which the slave passes while CLK is low, and pulls S
-high through the slave clear while CLK is high, with the keeper's nmos stack
-cut by RN in both phases. The master NAND2 and the slave pass gate carry
-0.50 µm nmos, which shortened the least low pulse of CLK at the slow corner
-from 0.275 ns to 0.20 ns against 0.30 µm in a simulation of the schematic with
-the kit's models. The clock inverter's 0.98 µm pmos and the clock buffer's
-0.50 µm nmos drive the clock wiring across the cell. A clock to Q
-simulation of extracted netlists at typ, with ramps of 30 ps from rail to rail
-and 4 fF, gave 265 ps for Q rising and 311 ps for Q falling on an earlier
-layout with 0.60 µm and 0.30 µm there, routed from another seed, and 169 ps
-and 229 ps on the present one. The pass-gate input puts the master node behind D while CLK is high,
-so D's capacitance is several times that of the kit's flop, which takes D on
-a gate. asdly's isolation inverter drives it.
+asdff is a static master-slave flop. The master is transparent while CLK is
+high and the slave while it is low, so Q takes D at the falling edge. D meets
+only the gates of the input NAND2, whose output DB enters the master through
+a pass gate, so the master holds MA = !D and MB = D, and the slave's clocked
+inverter makes S = !D for Q = !S. The pass gate and the master keeper take
+CN and CP from the clock inverter and the clock buffer. The slave takes CLK
+itself on its clocked inverter's pmos and on its keeper's nmos, and CM from a
+clock inverter of its own on the other two devices, so that S moves one
+inverter delay after CLK at most, and CN, CM and CP need not cross the cell.
+RN low holds DB high through the NAND2 and MA high through the master clear
+in either phase, so MB is low and the slave's clocked inverter lifts S while
+CLK is low. While CLK is high the slave clear lifts S, and RN cuts the nmos
+stacks of both keepers in both phases.
 
 The layout of asdff is written by ``tools/asdff_layout.py``, which holds the
 device rows and routes the nets on the slice grid by negotiated congestion,
 with Metal1 in the channel between the rows and Metal2 for the long wires.
-The device rows need no split gate column. Breaks in a row join the chains of
-devices that share no diffusion, and the four gates of S are joined by one
-poly bar.
+Metal2 keeps to tracks t2 to t7, clear of the Via1 pads that a power grid may
+drop on either rail. The output inverters stand at the left, with Q and QN on
+strips across the channel, then the slave with its clock inverter, the input
+NAND2 and the master, and the master's clock inverters at the right. The
+nets of D, RN and CLK each hold a Metal2 wire over their pin long enough for
+Metal2's least area, which the block's router reaches by Via2. The gates of S and of SB that stand
+beside an output strip are joined to the next gate of their net by poly bars.
 
 Stage delay
 -----------
@@ -276,29 +293,29 @@ column.
      - Code
    * - typ
      - mos_tt, 1.20 V, 25 °C
-     - 201.5
-     - 190.4
-     - 196.0
+     - 202.0
+     - 191.1
+     - 196.5
      - 10
    * - slow
      - mos_ss, 1.08 V, 125 °C
-     - 316.8
-     - 300.9
-     - 308.9
+     - 317.7
+     - 301.8
+     - 309.7
      - 6
    * - fast
      - mos_ff, 1.32 V, -40 °C
-     - 134.8
-     - 130.3
-     - 132.5
+     - 135.2
+     - 130.7
+     - 132.9
      - 15
 
 At typ the mean stage delay meets the architecture's target of about 200 ps,
 and the codes of all three corners lie within its range of 2 to 18. The
-line's own edge at the input of stage 4 takes 172 ps rising and 180 ps
-falling from 20 % to 80 % at typ. With the kit's flop on T in place of asdff,
-an earlier run of the bench gave delays within 0.6 ps of these, as the
-isolation inverter keeps the flop's input off the line.
+line's own edge at the input of stage 4 takes 173 ps rising and 181 ps
+falling from 20 % to 80 % at typ. The same bench on the asdff that took D
+through a pass gate gave delays within 1 ps of these, as the isolation
+inverter keeps the flop's input off the line.
 
 The runner writes the deck, the ngspice log and ``report.txt`` to
 ``build/benches/stage-<corner>``. A run takes about 120 s of wall time on one
@@ -336,17 +353,17 @@ nearest cell with its width rounded up to a whole track. The figures come from
      - 3.84
      - 19.6672
    * - asdff
-     - 48.202
+     - 61.372
      - sg13g2_dfrbp_1
      - 13.92
      - 63.5672
 
 asswd holds 0.46 µm of free Activ room in its five tracks, but four tracks
 would leave it 0.04 µm short, so it ends at the kit's width rounded up. asdly
-fits six tracks, two fewer than its limit allows. asdff's devices fit 20
-tracks, and the 21st leaves room right of the last column for the CLK contact
-and pin, which reach the gate by poly under CN's Metal1. It is seven tracks
-narrower than its limit allows.
+fits six tracks, two fewer than its limit allows. asdff's 36 devices take 51
+columns in 27 tracks, one track fewer than its limit allows. Its router needs
+the columns, since the long nets between master and slave fill the six
+Metal2 tracks that stay clear of the rails.
 
 Comparison with the kit
 -----------------------
@@ -583,7 +600,10 @@ The flop bench simulates extracted asdff beside the extracted kit flip-flop
 the comparison above. Every input edge takes 60 ps from 20 % to 80 %, and Q
 and QN each carry 4 fF. The kit's flop samples on the rising edge of its CLK,
 so its CLK is the inverse of asdff's, and both flops capture on the same
-falling edge of asdff's CLK.
+falling edge of asdff's CLK. The deck holds two of each flop, one whose D
+rises before the first captured edge and toggles later, and one whose D falls
+and then stays low. Each of the four has its own supply and its own D, CLK and
+RN sources, so that every source's current belongs to one flop.
 
 .. list-table::
    :header-rows: 1
@@ -593,19 +613,22 @@ falling edge of asdff's CLK.
      - Drive or load
    * - D
      - D
-     - the same source
+     - a source of its own, with the same waveform as the other flop's
    * - CLK
      - CLK
-     - a 4 ns period with a 2 ns high phase, inverted for the kit's flop
+     - a source of its own, with a 4 ns period and a 2 ns high phase and then one pulse while its capacitance is measured, inverted for the kit's flop
    * - RN
      - RESET_B
-     - VDD
+     - a source of its own at VDD, with one low pulse on the flop whose D stays low while its capacitance is measured
    * - Q
      - Q
      - 4 fF
    * - QN
      - Q_N
      - 4 fF
+   * - VDD
+     - VDD
+     - a supply of its own
 
 The area is the LEF width times the row height, as in the comparison above.
 Clock to Q runs from 50 % of the active clock edge to 50 % of Q with D
@@ -615,18 +638,47 @@ setup plus clock to Q, the bench steps D's arrival before the active edge by
 from 50 % of D to 50 % of CLK. The setup is the least arrival from which Q
 reaches its new rail at every later step and crosses 50 % no more than 10 %
 later than with D 1.5 ns early, and the figure adds Q's delay from the clock
-edge at that arrival. The energy per cycle is the charge that the flop's own
-supply delivers over four whole clock cycles, times the supply voltage and
-divided by four, with D toggling 1 ns before each active edge or held low. It
-includes the charging of the loads on Q and QN and leaves out the charge that
-the sources deliver into D and CLK. Leakage is the mean supply current over
-the last 10 µs of a 100 µs transient, times the supply voltage, with asdff's
-CLK high and the kit's CLK low, the clear released and Q holding D.
+edge at that arrival.
+
+A pin's capacitance follows the definition of ``aslew char`` in
+"Characterisation", section "Method". The pin's source swings it to the other
+rail and back one nanosecond later. The charge that the source delivers in the 1 ns
+from the start of the rising edge and the charge that it takes back in the
+1 ns from the start of the falling edge, each divided by the supply, give the
+rise and fall capacitances, and the table gives their mean, as the Liberty's
+``capacitance`` does. The bench drives the pin with its own 60 ps edges and
+holds the other inputs in one state each, where ``aslew char`` uses 40 ps and
+takes the greatest over the states of the other inputs. D is measured while
+the master is transparent, with asdff's CLK high and the kit's CLK low, and
+CLK with D low. RN and RESET_B are measured with D and Q low while the master
+is transparent, so that the clear moves no output. Each of these runs on the
+flop whose D stays low, and the clear is released except during its own pulse.
+
+The net charge into D per cycle is the integral of the current into D's
+source over four whole clock cycles with D held still and the clock running,
+divided by four. It is positive when the flop pushes charge into the source.
+D is held low from 7.5 ns to 23.5 ns in the flop whose D falls, and held high
+from 23.5 ns to 39.5 ns in the flop whose D rises.
+
+The energy per cycle is the energy that the flop's supply and its D, CLK and
+RN sources deliver over four whole clock cycles, from 7.5 ns to 23.5 ns,
+divided by four, with D toggling 1 ns before each active edge or held low.
+The supply's share is the charge that it delivers times the supply voltage.
+Each input source's share is the integral of its voltage times the current
+that it delivers. The figure includes the charging of the loads on Q and QN.
+An ideal source takes back at each falling edge most of what it stored in the
+pin's capacitance at the rising edge, so the inputs' share is the energy that
+the flop dissipates from its inputs and not the C V² that a CMOS driver of
+the pin draws from its own supply, which the pin's capacitance gives.
+``report.txt`` lists the supply's and the inputs' shares apart. Leakage is
+the mean supply current over the last 10 µs of a 100 µs transient, times the
+supply voltage, with asdff's CLK high and the kit's CLK low, the clear
+released and Q holding D.
 
 Each row comes from ``python3 benches/bench.py flop --corner`` with the
-corner of its second column, on the extracted netlists of both flops. Ratios
-are asdff over kit. The runs were made on the layout of asdff that
-``tools/asdff_layout.py`` writes now.
+corner of its second column, on the extracted netlists that ``make benches``
+writes, for the asdff that ``tools/asdff_layout.py`` writes now. Ratios are
+asdff over kit, and a net charge has no ratio.
 
 .. list-table::
    :header-rows: 1
@@ -638,117 +690,199 @@ are asdff over kit. The runs were made on the layout of asdff that
      - Ratio
    * - Area (µm²)
      - typ
-     - 39.690
+     - 51.030
      - 52.618
-     - 0.75
+     - 0.97
+   * - D capacitance, master transparent (fF)
+     - typ
+     - 2.24
+     - 2.04
+     - 1.10
+   * - D capacitance, master transparent (fF)
+     - slow
+     - 2.18
+     - 1.99
+     - 1.10
+   * - CLK capacitance (fF)
+     - typ
+     - 10.16
+     - 3.29
+     - 3.09
+   * - CLK capacitance (fF)
+     - slow
+     - 9.97
+     - 3.18
+     - 3.14
+   * - RN or RESET_B capacitance (fF)
+     - typ
+     - 5.49
+     - 5.66
+     - 0.97
+   * - RN or RESET_B capacitance (fF)
+     - slow
+     - 5.41
+     - 5.51
+     - 0.98
    * - Clock to Q, Q rising (ps)
      - typ
-     - 186.8
+     - 187.6
      - 184.8
-     - 1.01
+     - 1.02
    * - Clock to Q, Q rising (ps)
      - slow
-     - 290.6
+     - 293.2
      - 281.4
-     - 1.03
+     - 1.04
    * - Clock to Q, Q falling (ps)
      - typ
-     - 246.9
+     - 162.6
      - 184.8
-     - 1.34
+     - 0.88
    * - Clock to Q, Q falling (ps)
      - slow
-     - 387.2
+     - 251.5
      - 285.8
-     - 1.35
+     - 0.88
    * - Setup plus clock to Q, D rising (ps)
      - typ
-     - 295.3
+     - 378.6
      - 366.4
-     - 0.81
+     - 1.03
    * - Setup plus clock to Q, D rising (ps)
      - slow
-     - 479.2
+     - 619.5
      - 588.0
-     - 0.81
+     - 1.05
    * - Setup plus clock to Q, D falling (ps)
      - typ
-     - 286.2
+     - 397.2
      - 349.9
-     - 0.82
+     - 1.14
    * - Setup plus clock to Q, D falling (ps)
      - slow
-     - 454.8
+     - 628.6
      - 559.3
-     - 0.81
+     - 1.12
    * - Energy per cycle, D toggling (fJ)
      - typ
-     - 52.32
-     - 58.78
-     - 0.89
+     - 64.46
+     - 60.47
+     - 1.07
    * - Energy per cycle, D toggling (fJ)
      - slow
-     - 42.35
-     - 47.69
-     - 0.89
+     - 52.79
+     - 49.17
+     - 1.07
    * - Energy per cycle, D still (fJ)
      - typ
-     - 23.43
-     - 21.46
-     - 1.09
+     - 27.59
+     - 22.70
+     - 1.22
    * - Energy per cycle, D still (fJ)
      - slow
-     - 19.00
-     - 17.51
-     - 1.09
+     - 22.94
+     - 18.61
+     - 1.23
+   * - Net charge into D per cycle, D low (fC)
+     - typ
+     - 0.00
+     - 0.00
+     - n/a
+   * - Net charge into D per cycle, D low (fC)
+     - slow
+     - 0.00
+     - 0.00
+     - n/a
+   * - Net charge into D per cycle, D high (fC)
+     - typ
+     - 0.00
+     - 0.00
+     - n/a
+   * - Net charge into D per cycle, D high (fC)
+     - slow
+     - 0.00
+     - 0.00
+     - n/a
    * - Leakage, D low (pW)
      - typ
-     - 265.3
-     - 429.4
-     - 0.62
+     - 336.7
+     - 428.8
+     - 0.79
    * - Leakage, D low (pW)
      - slow
-     - 1610.4
+     - 1863.5
      - 2352.4
-     - 0.68
+     - 0.79
    * - Leakage, D high (pW)
      - typ
-     - 323.1
-     - 524.2
-     - 0.62
+     - 397.6
+     - 523.9
+     - 0.76
    * - Leakage, D high (pW)
      - slow
-     - 2235.9
-     - 2887.5
-     - 0.77
+     - 2595.4
+     - 2887.9
+     - 0.90
 
 The area does not depend on the corner, so only the typ run gives its row.
 
-asdff is a quarter smaller than the kit's flop and leaks a quarter to two
-fifths less. Q rises as fast as the kit's Q, and falls a third later. Q falls
-when S rises, which the slave pass gate's pmos brings about only once CP has
-fallen, two inverter delays after CLK. Its setup is short, so setup plus clock to Q is a fifth shorter than
-the kit's. With D still, the two clock inverters and the clock wiring take a
-tenth more energy per cycle than the kit's flop.
+asdff is 3 % smaller than the kit's flop and leaks a quarter less. D meets
+only the gates of the input NAND2, so it takes a tenth more capacitance than
+the kit's D and pushes no net charge into its source. Q rises within 3 % of
+the kit's Q and falls 12 % sooner, because the slave's clocked inverter
+takes CLK itself on the pmos that lifts S, and the slave keeper's nmos that
+holds S low takes CLK too, so neither waits for the clock inverters. The
+setup is longer than the kit's, 175 ps for D rising and 220 ps for D falling
+at typ against 165 ps and 150 ps, since D passes the NAND2, the master pass
+gate and the master inverter before the slave can take it. Setup plus clock
+to Q is therefore 3 % to 14 % longer than the kit's, which
+``signoff/pending`` lists as a miss. CLK drives the two clock inverters, two
+slave gates and the clock wiring across the 13.5 µm cell, and takes three
+times the kit's capacitance. With the inputs' share counted, asdff takes 7 %
+more energy per cycle than the kit's flop with D toggling and 22 % more with
+D still.
 
 The bench's clock to Q agrees with the Liberty tables, which signoff's arcs
 check simulates again. Interpolated at 60 ps and 4 fF, ``lib/aslew_typ.lib``
-gives 186.7 ps rising and 246.8 ps falling, and ``lib/aslew_slow.lib`` 290.6
-ps and 387.3 ps, within 0.1 ps of the bench. The setup of the sweep, 90 ps for
-D rising and 15 ps for D falling at typ, lies within one step of the Liberty's
-91.3 ps and 15.6 ps at 40 ps, which ``char_setup_plain`` checks against a
-plain deck. The energy per cycle with D toggling is checked by hand against
-the Liberty at typ. Half the energy with D still, 11.7 fJ for the clock edge
-that captures nothing, plus the mean internal energy of a Q transition,
-30.0 fJ, plus 4 fF charged through 1.2 V, 5.8 fJ, gives 47.5 fJ against the
-bench's 52.3 fJ. The rest is the master's switching when D changes, which the
-Liberty's arcs do not hold.
+gives 187.4 ps rising and 162.5 ps falling, and ``lib/aslew_slow.lib`` 293.3
+ps and 251.2 ps, within 0.3 ps of the bench. The setup of the sweep lies
+within one step of the Liberty's 175.5 ps for D rising and 214.6 ps for D
+falling at 40 ps, which ``char_setup_plain`` checks against a plain deck.
+The Liberty's capacitances on D and CLK, 2.22 fF and 10.13 fF at typ and
+2.16 fF and 9.96 fF at slow, lie within 1 % of the bench's. On RN it gives
+6.56 fF at typ and 6.43 fF at slow, the greatest over the states of D and
+CLK, which exceeds the bench's value in its one state.
+
+The supply's share of the energy per cycle with D toggling is checked by hand
+against the Liberty at typ. Half the supply's energy with D still, 12.5 fJ for
+the clock edge that captures nothing, plus the mean internal energy of a Q
+transition, 38.5 fJ, plus 4 fF charged through 1.2 V, 5.8 fJ, gives 56.8 fJ
+against the supply's 61.4 fJ in ``report.txt``. The rest is the master's
+switching when D changes, which the Liberty's arcs do not hold.
+
+Three tests under ctest cover the bench's new figures. ``flop_measures``
+refuses a log in which a measure of the pin capacitances, the inputs' energy
+or the net charge into D is missing, not a number, given twice or reported as
+failed. It also runs a deck in which a capacitor on two ideal switches moves
+a known charge through each D source once per cycle, 1.2 fC to 4.8 fC in both
+directions, and the bench's net charge must return each within 5 %.
+``flop_input_capacitance`` compares the Liberty's capacitance on asdff's D
+with a hand value, the gate area on D times the oxide capacitance per area,
+plus the junctions of the diffusion on D, plus the extracted wiring on D, and
+passes when the Liberty value lies within 0.7 to 1.4 of it, as for asdly's A.
+The junctions take the kit's zero-bias values, 0.98 fF/µm² of bottom and
+0.025 fF/µm of sidewall along STI for the nmos and 0.86 fF/µm² and
+0.032 fF/µm for the pmos, and about 0.03 fF/µm along the gate for both.
+``pin_capacitance_inputs`` runs the same check on values just inside and
+just outside that band and on missing and garbled inputs. For the asdff of
+the table, ``flop_input_capacitance`` gives a hand value of 2.70 fF, of which
+1.80 fF is gate and 0.90 fF wiring, against 2.22 fF in the Liberty.
 
 The runner writes the deck, the ngspice log, ``report.txt`` and the table's
-rows in ``rows.rst`` to ``build/benches/flop-<corner>``. ``make benches``
-runs both corners on the extracted netlists below. A run took about 440 s of
-wall time on one thread while the characterisation used the other
-processors, most of it in the 101 transients of the setup sweep.
+rows in ``rows.rst`` to ``flop-<corner>`` in the folder that ``--runs``
+names. ``make benches`` runs both corners on the extracted netlists below.
+The two runs above took 312 s and 282 s of wall time, each on one thread and
+side by side, most of it in the 101 transients of the setup sweep.
 
 .. list-table::
    :header-rows: 1
@@ -765,11 +899,17 @@ processors, most of it in the 101 transients of the setup sweep.
    * - ``--lef``
      - ``build/slices``
      - the folder of ``asdff.lef``
+   * - ``--runs``
+     - ``build/benches``
+     - the folder of each run's folder, for every bench
 
 The runner fails and names the deck when ngspice reports an error other than
-a step at which Q does not switch, when either flop misses its rail with D
-1.5 ns early, or when a sweep fails at its latest step or passes at its
-earliest, since it then holds no boundary.
+a step at which Q does not switch, when a measure is missing from the log,
+appears twice or does not read as a finite number, when a pin's source does
+not both deliver charge on its rising edge and take it back on its falling
+edge, when either flop misses its rail with D 1.5 ns early, or when a sweep
+fails at its latest step or passes at its earliest, since it then holds no
+boundary.
 
 Taps
 ----

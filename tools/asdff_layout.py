@@ -12,60 +12,77 @@ neighbours the rules below keep. The kit's DRC and LVS judge the result.
 import collections
 import heapq
 import random
+import re
 import sys
 
 SEED = 6
 ROUNDS = 600
+# conflicts few enough to clear by rerouting their nets around all others
+SETTLE = 12
 SHIFT = 0.12        # um, the .sym file's shift
 COLUMN = 0.255      # um, half the contacted poly pitch
 PIN_OFFSET = 0.06   # um, the most a pin's vertical track may lie from its column
+NARROW_PMOS = 420   # nm, the widest pmos under which a gate contact fits on t6
 
-NMOS = "QN SB VSS - Q S VSS - VSS S SB - CP CN VSS SB SN2 RN SN1 CP S CN MB MA MN1 RN VSS MB MN2 CN MA CP D - VSS CLK CN".split()
-PMOS = "QN SB VDD S Q - SB S VDD - MB CP S CN SP SB VDD RN S - CP CN VDD MA MB RN VDD - D CN MA CP MP2 MB VDD CLK CN".split()
-UNCONTACTED = {"SN1", "SN2", "MN1", "MN2", "MP2", "SP", "-"}
-NMOS_WIDTHS = {1: "wo", 5: "wo", 13: "wm", 21: "wm", 23: "wm", 25: "wm"}
-PMOS_WIDTHS = {1: "wop", 3: "wop", 35: "wop"}
-WIDE_PMOS = {0, 1, 2, 3, 4, 34, 35, 36}
+# the output inverters, the slave with its own clock inverter, the input nand, the master and the master's
+# clock inverters, left to right
+NMOS = ("Q S VSS S SB - QN SB VSS - S CM SN1 MB VSS CLK SN3 SB SN2 RN S - CM CLK VSS - "
+        "DB RN DN1 D VSS CN MN2 RN MN1 MB MA CP DB - MB MA VSS - VSS CN CP - CN CLK VSS").split()
+PMOS = ("Q S VDD S SB - QN SB VDD SB SP2 CM S MB SP1 CLK VDD - VDD RN S - CM CLK VDD - "
+        "DB RN VDD D DB CN MA RN VDD MB MP1 CP MA - MB MA VDD - VDD CN CP - CN CLK VDD").split()
+UNCONTACTED = {"SN1", "SN2", "SN3", "SP1", "SP2", "DN1", "MN1", "MN2", "MP1", "-"}
+NMOS_WIDTHS = {1: "wo", 7: "wo", 11: "wm", 13: "wm", 27: "wd", 29: "wd", 37: "wd", 41: "wm", 45: "wm"}
+PMOS_WIDTHS = {1: "wop", 7: "wop", 9: "wk", 11: "wk", 13: "ws", 15: "ws", 19: "wk", 27: "wd", 29: "wd", 31: "wd",
+               33: "wk", 35: "wk", 37: "wk", 49: "wop"}
+WIDE_PMOS = {0, 6, 16, 48, 50}
 # columns whose diffusions in both rows are one net, joined by a Metal1 strip across the channel
-VERTICALS = {0: "QN", 4: "Q", 36: "CN"}
-VERTICAL_TERMINALS = ("CN",)
-POLY_BARS = {"S": [3, 5, 7, 9]}
-# SB's gate at column 1 is contacted over column 2, clear of QN's strip at column 0
-PUSHED = {("SB", 1): [(1, 2, 3), (1, 2, 4)]}
-PUSHED_CONTACTS = {("SB", 2, 3): "gate SB 1 t3 v1", ("SB", 2, 4): "gate SB 1 t4 v1"}
-PINS = ("D", "RN")
-UNROUTED = ("CLK",)
+VERTICALS = {0: "Q", 6: "QN"}
+POLY_BARS = {"S": [1, 3], "SB": [7, 9]}
+PINS = ("D", "RN", "CLK")
 # the block's router reaches Q and QN through free Metal2 over one crossing of each pin
-PIN_METAL2 = {(2, 4, 7): "Q", (2, 0, 4): "QN"}
+PIN_METAL2 = {(2, 0, 7): "Q", (2, 6, 6): "QN"}
+# QN's pin lies left of its strip, over column 5
+PIN_METAL1 = {(1, 5, 5): "QN", (1, 5, 6): "QN"}
 
 HEADER = """cell asdff
-pitches 21
+pitches 27
 shift 120
 
 param wn 300       # nmos width, nm
 param wp 600       # pmos width
 param wo 500       # output nmos width
-param wop 980      # output pmos width
-param wm 500       # nmos width of the master nand, the slave pass gate and the clock buffer
+param wop 980      # output and clock inverter pmos width
+param wm 500       # nmos width of the slave's clocked inverter, the master inverter and the clock buffer
+param ws 840       # pmos width of the slave's clocked inverter
+param wd 420       # width of the input nand and the master pass gate
+param wk 420       # pmos width of the keepers and the clears
 
 input D CLK RN
 output Q QN
-net CN CP MA MB S SB SN1 SN2 MN1 MN2 MP2 SP
+net CN CM CP DB MA MB S SB SN1 SN2 SN3 SP1 SP2 DN1 MN1 MN2 MP1
 """
 
-FIXED = """poly S 3 9 t5
-m1 QN c0 n c0 p
-m1 Q c4 n c4 p
-pin QN v0 t2 t7
-pin Q v2 t6 t7
-m1 CN c36 n c36 p
-gate CLK 35 t4 v20
-pin CLK v20 t3 t5
+FIXED = """poly S 1 3 t5
+poly SB 7 9 t5
+m1 Q c0 n c0 p
+m1 QN c6 n c6 p
+pin Q v0 t6 t7
+pin QN v3 t5 t6
 """
 
 COLUMNS = len(NMOS)
 METAL1_LEVELS = range(2, 8)   # t2 is the nmos strips' level and t7 the pmos strips'
-METAL2_LEVELS = range(1, 9)
+# Metal2 keeps clear of a power grid's Via1 pads on the rail lines, so t1 and t8 are not used
+METAL2_LEVELS = range(2, 8)
+
+
+def gate_levels(column):
+    """A gate contact may sit on t6 only below narrow pmos, whose Activ ends high enough above it."""
+    widths = {name: int(value) for name, value in re.findall(r"^param (\w+) (\d+)", HEADER, re.M)}
+    # the devices beside it reach to the shared diffusions, so they must be narrow too
+    near = [c for c in (column - 2, column, column + 2) if 0 < c < COLUMNS and PMOS[c] != "-"]
+    narrow = all(widths[PMOS_WIDTHS.get(c, "wp")] <= NARROW_PMOS for c in near)
+    return (3, 4, 5, 6) if narrow else (3, 4, 5)
 
 
 def x_of(column):
@@ -94,6 +111,7 @@ class Grid:
             for y in METAL1_LEVELS:
                 self.owner[(1, c, y)] = net
         self.owner.update(PIN_METAL2)
+        self.owner.update(PIN_METAL1)
         # a wire at t5 or t6 comes too close to the long strips of the output pmos
         for c in range(COLUMNS):
             if any(abs(c - w) <= 1 for w in WIDE_PMOS):
@@ -101,11 +119,12 @@ class Grid:
                     if (1, c, y) not in self.owner:
                         self.blocked.add((1, c, y))
         self.terminals = self.find_terminals()
-        self.nets = [k for k in self.terminals if k not in ("VSS", "VDD") and k not in UNROUTED]
+        self.nets = [k for k in self.terminals if k not in ("VSS", "VDD")]
         self.via_forbidden = set()
         self.pin_nodes = {}
         self.usage = collections.defaultdict(set)
         self.history = collections.defaultdict(float)
+        self.hard = False
 
     def find_terminals(self):
         terminals = collections.defaultdict(list)
@@ -113,9 +132,6 @@ class Grid:
             for net, y in ((NMOS[c], 2), (PMOS[c], 7)):
                 if net not in UNCONTACTED and net not in ("VSS", "VDD") and c not in VERTICALS:
                     terminals[net].append([(1, c, y)])
-        for c, net in VERTICALS.items():
-            if net in VERTICAL_TERMINALS:
-                terminals[net].append([(1, c, y) for y in (3, 4, 5, 6)])
         gates = collections.defaultdict(list)
         for c in range(1, COLUMNS, 2):
             nets = {x for x in (NMOS[c], PMOS[c]) if x != "-"}
@@ -129,11 +145,12 @@ class Grid:
             if bar:
                 terminals[net].append([(1, c, y) for c in bar for y in (3, 4, 5) if (1, c, y) not in self.blocked])
             for c in [c for c in columns if c not in bar]:
-                terminals[net].append([(1, c, y) for y in (3, 4, 5) if (1, c, y) not in self.blocked])
-        for (net, column), nodes in PUSHED.items():
-            for t in terminals[net]:
-                if any(node[1] == column for node in t):
-                    t.extend(nodes)
+                terminals[net].append([(1, c, y) for y in gate_levels(c) if (1, c, y) not in self.blocked])
+        # a gate contact beside a strip of another net can never be used
+        for net, ts in terminals.items():
+            for t in ts:
+                t[:] = [n for n in t if n[2] in (2, 7)
+                        or all(self.owner.get((1, n[1] + dx, n[2])) in (None, net) for dx in (-1, 1))]
         for net in PINS:
             candidates = []
             for c in range(COLUMNS):
@@ -141,8 +158,13 @@ class Grid:
                 if offset <= PIN_OFFSET:
                     for y in (3, 4, 5):
                         pair = [(1, c, y), (1, c, y + 1)]
-                        if all(m not in self.blocked and m not in self.owner for m in pair):
-                            candidates.append((1, c, y))
+                        if not all(m not in self.blocked and m not in self.owner for m in pair):
+                            continue
+                        # a pin's end beside another net's diffusion contact, which may carry a Via1 landing
+                        ends = [(1, c + dx, level) for dx in (-1, 1) for level, reach in ((2, y), (7, y + 1)) if abs(level - reach) == 1]
+                        if any(self.owner.get(m) not in (None, net, "VSS", "VDD") for m in ends):
+                            continue
+                        candidates.append((1, c, y))
             terminals[net].append(candidates)
         return terminals
 
@@ -197,6 +219,8 @@ class Grid:
             owner = self.owner.get(s)
             if owner is not None and owner != net:
                 others += 3
+        if self.hard and others:
+            return None
         return (1 + self.history[node]) * (1 + present * others)
 
     def route(self, net, present):
@@ -320,22 +344,30 @@ class Grid:
         return repaired
 
     def repair_pins(self, result):
-        """A pin's net needs a Metal2 wire of three nodes, which the block's router reaches by Via2."""
+        """A pin's net needs a Metal2 wire, which the block's router reaches by Via2."""
         repaired = True
         for net in PINS:
             nodes, _, edges = result[net]
-            if len({n for n in nodes if n[0] == 2}) >= 3:
+            if len({n for n in nodes if n[0] == 2}) >= 4:
                 continue
             done = False
             for node in sorted(n for n in nodes if n[0] == 1 and 3 <= n[2] <= 7):
                 _, x, y = node
                 if not self.via_ok(node):
                     continue
-                for start in (x - 1, x, x - 2):
-                    run = [(2, start + k, y) for k in range(3)]
-                    if any(r[1] < 0 or r[1] >= COLUMNS for r in run):
+                # four nodes along a track hold M2_d, where three leave it 0.002 um2 short
+                runs = []
+                for start in (x - 1, x - 2, x, x - 3):
+                    run = [(2, start + k, y) for k in range(4)]
+                    runs.append((run, run + [(2, start - 1, y), (2, start + 4, y)]))
+                # or along the pin's column, the block's Metal2 direction
+                for start in (y - 1, y, y - 2):
+                    run = [(2, x, start + k) for k in range(3)]
+                    sides = [(2, x + dx, r[2]) for r in run for dx in (-1, 1)]
+                    runs.append((run, run + sides + [(2, x, start - 1), (2, x, start + 3)]))
+                for run, around in runs:
+                    if any(r[1] < 0 or r[1] >= COLUMNS or r[2] not in METAL2_LEVELS for r in run):
                         continue
-                    around = run + [(2, start - 1, y), (2, start + 3, y)]
                     if any(self.usage.get(r, set()) - {net} or self.owner.get(r) not in (None, net) for r in around):
                         continue
                     for r in run:
@@ -348,6 +380,8 @@ class Grid:
                     break
                 if done:
                     break
+            if not done and self.make_room(net, result):
+                continue
             if not done:
                 repaired = False
                 for node in nodes:
@@ -355,6 +389,83 @@ class Grid:
                         for dx in (-2, -1, 0, 1, 2):
                             self.history[(2, node[1] + dx, node[2])] += 0.3
         return repaired
+
+    def make_room(self, net, result):
+        """Clears a Metal2 run over the pin's net by rerouting the nets on it around everything else."""
+        nodes, _, edges = result[net]
+        options = []
+        for node in sorted(n for n in nodes if n[0] == 1 and 3 <= n[2] <= 7 and self.via_ok(n)):
+            _, x, y = node
+            for start in (x - 1, x, x - 2):
+                run = [(2, start + k, y) for k in range(3)]
+                around = run + [(2, start - 1, y), (2, start + 3, y)]
+                if any(r[1] < 0 or r[1] >= COLUMNS or self.owner.get(r) not in (None, net) for r in around):
+                    continue
+                others = {o for r in around for o in self.usage.get(r, set())} - {net}
+                options.append((len(others), node, run, others))
+        for _, node, run, others in sorted(options):
+            kept = {o: result[o] for o in others}
+            kept_pins = {k: v for k, v in self.pin_nodes.items() if v in others}
+            for o in others:
+                self.unroute(o, result)
+            for r in run:
+                self.usage[r].add(net)
+            rerouted = {}
+            self.hard = True
+            for o in sorted(others):
+                routed = self.route(o, 1.0)
+                if routed is None:
+                    break
+                rerouted[o] = routed
+                for n in routed[0]:
+                    self.usage[n].add(o)
+            self.hard = False
+            if len(rerouted) == len(others) and not self.conflicts():
+                result.update(rerouted)
+                nodes.update(run)
+                edges.add((node, (2, node[1], node[2])))
+                for a, b in zip(run, run[1:]):
+                    edges.add((a, b))
+                return True
+            for o, routed in rerouted.items():
+                self.unroute(o, {o: routed})
+            for r in run:
+                self.usage[r].discard(net)
+            for o, (kept_nodes, _, _) in kept.items():
+                for n in kept_nodes:
+                    self.usage[n].add(o)
+            self.pin_nodes.update(kept_pins)
+        return False
+
+    def unroute(self, net, result):
+        for node in result[net][0]:
+            self.usage[node].discard(net)
+        for node in [k for k, v in self.pin_nodes.items() if v == net]:
+            del self.pin_nodes[node]
+
+    def settle(self, result, present):
+        """Reroutes each net in a conflict around every other net, keeping the route only where that clears it."""
+        for net in sorted({n for node in self.conflicts() for n in self.usage[node]}):
+            if net not in result:
+                continue
+            before = len(self.conflicts())
+            kept = result[net]
+            kept_pins = {k: v for k, v in self.pin_nodes.items() if v == net}
+            self.unroute(net, result)
+            self.hard = True
+            routed = self.route(net, present)
+            self.hard = False
+            if routed is not None:
+                for node in routed[0]:
+                    self.usage[node].add(net)
+                if len(self.conflicts()) < before:
+                    result[net] = routed
+                    continue
+                self.unroute(net, {net: routed})
+            for node in kept[0]:
+                self.usage[node].add(net)
+            self.pin_nodes.update(kept_pins)
+        return self.conflicts()
 
     def solve(self):
         generator = random.Random(SEED)
@@ -376,9 +487,13 @@ class Grid:
                 for node in routed[0]:
                     self.usage[node].add(net)
             bad = self.conflicts()
+            if bad and len(bad) <= SETTLE:
+                bad = self.settle(result, present)
             if not bad:
                 area = self.repair_area(result)
                 pins = self.repair_pins(result)
+                # making room for a pin reroutes other nets, whose stubs are then due again
+                area = self.repair_area(result) and area
                 if area and pins and not self.conflicts():
                     return result
             for node in bad:
@@ -436,8 +551,6 @@ def statements(grid, result):
                 continue
             if c % 2 == 1:
                 lines.append(f"gate {net} {c} t{y}")
-            elif (net, c, y) in PUSHED_CONTACTS:
-                lines.append(PUSHED_CONTACTS[(net, c, y)])
         wires = collections.defaultdict(list)
         vias = set()
         for a, b in sorted(edges):

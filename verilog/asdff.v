@@ -20,16 +20,16 @@ module asdff (D, CLK, RN, Q, QN);
     assign QN = IQN;
 
     specify
-        (negedge CLK => (Q : D)) = (0.178, 0.238);
-        (negedge RN => (Q : 1'b0)) = (0.125, 0.125);
-        (negedge CLK => (QN : D)) = (0.326, 0.268);
-        (negedge RN => (QN : 1'b0)) = (0.199, 0.199);
-        $setuphold (negedge CLK, posedge D, 0.091, -0.008);
-        $setuphold (negedge CLK, negedge D, 0.016, 0.050);
-        $recrem (posedge RN, negedge CLK, 0.061, 0.012);
-        $width (posedge CLK, 0.194);
+        (negedge CLK => (Q : D)) = (0.179, 0.156);
+        (negedge RN => (Q : 1'b0)) = (0.203, 0.203);
+        (negedge CLK => (QN : D)) = (0.255, 0.273);
+        (negedge RN => (QN : 1'b0)) = (0.285, 0.285);
+        $setuphold (negedge CLK, posedge D, 0.176, -0.053);
+        $setuphold (negedge CLK, negedge D, 0.215, -0.109);
+        $recrem (posedge RN, negedge CLK, 0.174, -0.075);
+        $width (posedge CLK, 0.233);
         $width (negedge CLK, 0.120);
-        $width (negedge RN, 0.106);
+        $width (negedge RN, 0.157);
     endspecify
 endmodule
 `endcelldefine
