@@ -41,7 +41,7 @@ i + 1 on B.
      - S of ``detector_0`` to ``detector_18``
    * - VDD, VSS
      - supply
-     - Metal1 rails of every row, joined by Metal4 straps
+     - TopMetal1 straps across the rows, joined to the Metal1 rails
 
 Building
 --------
@@ -107,12 +107,14 @@ Taps
 
 Power grid
    ``pdngen`` follows the Metal1 rails with 0.44 µm stripes and joins them
-   with one 0.35 µm Metal4 strap of each net, 0.21 µm apart, over the astap
-   endcaps at the left end of the rows. The straps are the block's VDD and
-   VSS pins. Straps across the rows would drop via stacks onto the rails over
-   any slice, and a stack's Metal2 pad on a rail comes 0.175 µm from the
-   Metal2 that asdff runs on the track next to the rail line, where the kit
-   asks for 0.21 µm. astap holds no Metal2.
+   with vertical TopMetal1 straps across all rows, 2.2 µm wide as in the
+   kit's OpenROAD platform. The first strap is VSS, with its centre 3 µm in
+   from the core's left edge, and VDD and VSS follow in turn every 6 µm, so
+   each net has a strap every 12 µm. A via stack from Via1 to TopVia1 joins
+   each strap to every rail of its net. The straps are the block's VDD and
+   VSS pins. A stack's Metal2 pad reaches 0.145 µm from the rail line, so a
+   row slice under a strap passes the kit's 0.21 µm Metal2 space only if it
+   keeps its Metal2 at least 0.355 µm from each rail line.
 
 Pins
    ``place_pins`` may use Metal3 on the left and right edges and Metal2 at
@@ -151,9 +153,9 @@ wall time is the one that ``summary.txt`` reports.
    * - Item
      - Value
    * - Core
-     - 49.00 × 49.14 µm in 13 rows, 2407.9 µm²
+     - 54.00 × 52.92 µm in 14 rows, 2857.7 µm²
    * - Die
-     - 54.00 × 56.70 µm
+     - 59.00 × 60.48 µm
    * - asdly
      - 20
    * - asdff
@@ -161,15 +163,17 @@ wall time is the one that ``summary.txt`` reports.
    * - asswd
      - 19
    * - astap
-     - 41
+     - 44
    * - asdcap2
-     - 55
+     - 54
    * - asdcap3
-     - 149
+     - 187
+   * - TopMetal1 straps
+     - 9
    * - Signal wire length
-     - 1588.0 µm
+     - 1625.4 µm
    * - Wall time
-     - 17 s
+     - 34 s
 
 Every row holds an astap at each end, and no two astap in a row stand more
 than 36 µm apart, the limit of ``tap_distance``. The detailed router finished
@@ -179,6 +183,6 @@ Sign-off
 --------
 
 ``signoff run signoff/aslew.toml --only routed -v`` judges the block. On the
-outputs of the run above it passed. It found each of the five row slices in
-the GDS as now drawn, matched 370 devices in LVS and reported no KLayout DRC
+outputs of the run above it passed. It found each of the six row slices in
+the GDS as now drawn, matched 1436 devices in LVS and reported no KLayout DRC
 violation. It does not check the block's timing, antennas or density.

@@ -104,18 +104,17 @@ add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -name Core -power VDD -ground VSS
-define_pdn_grid -name core -voltage_domains Core -pins {Metal4}
+# the kit platform's strap width, at a pitch that suits a 50 um core
+set strap_layer TopMetal1
+set strap_width 2.2
+set strap_pitch 12.0
+set strap_offset 3.0
+define_pdn_grid -name core -voltage_domains Core -pins [list $strap_layer]
 add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
-# One narrow strap of each net lies over the astap endcaps at the left end of every row. The via
-# stacks down to the rails then land on astap, which holds no Metal2, since a stack's Metal2 pad
-# on a rail comes within Mn_b of the Metal2 that asdff runs on the track next to the rail line.
-# A strap's offset places its centre.
-set strap_width 0.35
-set strap_space 0.21
-add_pdn_stripe -grid core -layer Metal4 -width $strap_width -spacing $strap_space \
-  -offset [expr {($slice_pitch * 2 - 2 * $strap_width - $strap_space) / 2 + $strap_width / 2}] \
-  -pitch [expr {2 * $core_width}]
-add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_stripe -grid core -layer $strap_layer -width $strap_width -pitch $strap_pitch -offset $strap_offset
+# A stack's Metal2 pad reaches 0.145 um from the rail line, so no row slice may
+# hold Metal2 within 0.355 um of a rail line under a strap.
+add_pdn_connect -grid core -layers [list Metal1 $strap_layer]
 pdngen
 
 # pins
