@@ -187,16 +187,21 @@ def main():
     print(f"wiring on {PIN}: {wiring * 1e15:.4f} fF")
     print(f"hand value: {hand * 1e15:.4f} fF")
 
+    return judge(liberty_path, CELL, PIN, hand, "char_input_capacitance")
+
+
+def judge(liberty_path, cell, pin, hand, name):
+    """Compares the Liberty's capacitances of a pin with the hand value and returns the exit status."""
     library = Library(liberty_path)
     failures = 0
     for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        value = library.pin_number(CELL, PIN, attribute) * library.capacitance_unit
+        value = library.pin_number(cell, pin, attribute) * library.capacitance_unit
         ratio = value / hand
         verdict = "ok" if LOW <= ratio <= HIGH else f"FAIL, outside {LOW} to {HIGH}"
         failures += verdict != "ok"
-        print(f"{CELL}/{PIN} {attribute}: {value * 1e15:.4f} fF, {ratio:.3f} of the hand value, {verdict}")
+        print(f"{cell}/{pin} {attribute}: {value * 1e15:.4f} fF, {ratio:.3f} of the hand value, {verdict}")
     if failures:
-        print(f"char_input_capacitance: {failures} of 3 capacitances of {CELL}/{PIN} are not within "
+        print(f"{name}: {failures} of 3 capacitances of {cell}/{pin} are not within "
               f"{LOW} to {HIGH} of the hand value", file=sys.stderr)
         return 1
     return 0

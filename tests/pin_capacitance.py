@@ -2,10 +2,9 @@ import os
 import sys
 from pathlib import Path
 
-from char_input_capacitance import (CARDS, CORNER, HIGH, LOW, card_parameters, card_value, corner_parameters,
+from char_input_capacitance import (CARDS, CORNER, card_parameters, card_value, corner_parameters, judge,
                                     oxide_capacitances, read_lines, spice_number)
 from hand_check import Failure, run
-from liberty import Library
 
 # JUNCAP2 zero-bias capacitances: the bottom per area, and the sidewalls along STI and along the gate per length
 JUNCTIONS = {"cjorbot": (1e-4, 3e-3), "cjorsti": (1e-12, 1e-10), "cjorgat": (1e-12, 1e-10)}
@@ -134,19 +133,7 @@ def main():
     print(f"wiring on {pin}: {wiring * 1e15:.4f} fF")
     print(f"hand value: {hand * 1e15:.4f} fF")
 
-    library = Library(liberty_path)
-    failures = 0
-    for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        value = library.pin_number(cell, pin, attribute) * library.capacitance_unit
-        ratio = value / hand
-        verdict = "ok" if LOW <= ratio <= HIGH else f"FAIL, outside {LOW} to {HIGH}"
-        failures += verdict != "ok"
-        print(f"{cell}/{pin} {attribute}: {value * 1e15:.4f} fF, {ratio:.3f} of the hand value, {verdict}")
-    if failures:
-        print(f"pin_capacitance: {failures} of 3 capacitances of {cell}/{pin} are not within "
-              f"{LOW} to {HIGH} of the hand value", file=sys.stderr)
-        return 1
-    return 0
+    return judge(liberty_path, cell, pin, hand, "pin_capacitance")
 
 
 if __name__ == "__main__":
