@@ -48,15 +48,15 @@ def read_lines(path):
     return lines
 
 
-def subcircuit(path, cell):
+def subcircuit(path, cell, pin):
     bodies, body = [], None
     for number, line in read_lines(path):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            if PIN not in words[2:]:
-                raise Failure(f"{path}:{number}: subckt {cell} has no port {PIN}")
+            if pin not in words[2:]:
+                raise Failure(f"{path}:{number}: subckt {cell} has no port {pin}")
             body = []
         elif words[0].lower() == ".ends" and body is not None:
             bodies.append(body)
@@ -73,7 +73,7 @@ def netlist_terms(path):
     areas = {name: 0.0 for name in CARDS}
     wiring = 0.0
     devices = capacitors = 0
-    for number, words in subcircuit(path, CELL):
+    for number, words in subcircuit(path, CELL, PIN):
         where = f"{path}:{number}"
         kind = words[0][0].lower()
         if kind == "x":

@@ -3,31 +3,11 @@ import sys
 from pathlib import Path
 
 from char_input_capacitance import (CARDS, CORNER, card_parameters, card_value, corner_parameters, judge,
-                                    oxide_capacitances, read_lines, spice_number)
+                                    oxide_capacitances, spice_number, subcircuit)
 from hand_check import Failure, run
 
 # JUNCAP2 zero-bias capacitances: the bottom per area, and the sidewalls along STI and along the gate per length
 JUNCTIONS = {"cjorbot": (1e-4, 3e-3), "cjorsti": (1e-12, 1e-10), "cjorgat": (1e-12, 1e-10)}
-
-
-def subcircuit(path, cell, pin):
-    bodies, body = [], None
-    for number, line in read_lines(path):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            if pin not in words[2:]:
-                raise Failure(f"{path}:{number}: subckt {cell} has no port {pin}")
-            body = []
-        elif words[0].lower() == ".ends" and body is not None:
-            bodies.append(body)
-            body = None
-        elif body is not None:
-            body.append((number, words))
-    if len(bodies) != 1:
-        raise Failure(f"{path}: {len(bodies)} complete subckts {cell}, not one")
-    return bodies[0]
 
 
 def device_number(parameters, key, where, model, default=None):
