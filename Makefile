@@ -2,6 +2,8 @@ BUILD := build
 PROGRAM_BUILD := $(BUILD)/program
 ASLEW := $(PROGRAM_BUILD)/aslew
 CELLS := asdly asswd asdff astap asdcap2 asdcap3
+# the driver segments, one cell for each weight in spec.toml
+SEGMENTS := $(shell python3 -c 'import tomllib; print(" ".join(f"asseg_w{w}" for w in tomllib.load(open("spec.toml", "rb"))["segment"]["weights"]))')
 JOBS ?= $(shell nproc)
 
 # Debian packages that the build and the tests use; the EDA tools and the kit are on the machine
@@ -9,7 +11,7 @@ PACKAGES := cmake g++ make pkgconf rsync libboost-dev libtomlplusplus-dev nlohma
             libcli11-dev catch2 iverilog
 
 SLICES := $(foreach c,$(CELLS),$(BUILD)/slices/$(c).gds)
-NETLISTS := $(foreach c,$(CELLS),$(BUILD)/schematics/$(c).spice)
+NETLISTS := $(foreach c,$(CELLS) $(SEGMENTS),$(BUILD)/schematics/$(c).spice)
 EXTRACTED := $(BUILD)/extracted/cells.done
 LIBERTY := $(BUILD)/lib/aslew_typ.lib $(BUILD)/lib/aslew_slow.lib $(BUILD)/lib/aslew_fast.lib
 
@@ -59,6 +61,9 @@ schematics: $(NETLISTS)
 
 $(BUILD)/schematics/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh
 	bash schematics/netlist.sh $* $(@D)
+
+$(BUILD)/schematics/asseg_w%.spice: schematics/asseg.sch schematics/asseg.sym schematics/segment.py schematics/netlist.sh spec.toml
+	bash schematics/netlist.sh asseg_w$* $(@D)
 
 # signoff extract writes the flat netlists that the characterisation and signoff's arcs both simulate
 extracted: $(EXTRACTED)

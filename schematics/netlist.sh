@@ -18,6 +18,15 @@ fail() {
     exit 1
 }
 
+# the weighted segments come from one schematic with the weight as a parameter
+case $cell in
+    asseg_w*)
+        mkdir -p "$outdir/segments" || fail "cannot create $outdir/segments"
+        python3 "$here/segment.py" "$cell" "$outdir/segments" || fail "cannot render $cell"
+        schematic=$outdir/segments/$cell.sch
+        symbol=$outdir/segments/$cell.sym
+        ;;
+esac
 [ -f "$schematic" ] || fail "no schematic $schematic"
 [ -f "$symbol" ] || fail "no symbol $symbol"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"

@@ -36,6 +36,15 @@ const std::vector<Range>& ranges() {
         {"template.vddd_strap_centre", 0.0, 20.0, false},
         {"template.driver_strap_width", 0.2, 5.0, false},
         {"driver.beta", 0.5, 5.0, false},
+        {"segment.unit_width", 0.3, 20.0, false},
+        {"segment.weight", 2, 64, true},
+        {"segment.pad_strap_width", 1.0, 40.0, false},
+        {"segment.vddd_decoupling_pf", 0.0, 10000.0, false},
+        {"segment.vdd_decoupling_pf", 0.0, 10000.0, false},
+        {"load.bond_inductance_nh", 0.0, 20.0, false},
+        {"load.bond_resistance_ohm", 0.0, 10.0, false},
+        {"load.board_capacitance_pf", 0.0, 100.0, false},
+        {"load.data_rate_mbps", 1.0, 10000.0, false},
     };
     return table;
 }
@@ -95,8 +104,22 @@ public:
     }
 
     double number(const std::string& table_name, const std::string& key) {
+        return value(get(table_name, key), table_name + "." + key);
+    }
+
+    // an array of numbers, each in the range of table.range_key
+    std::vector<double> numbers(const std::string& table_name, const std::string& key, const std::string& range_key) {
         const toml::node& node = get(table_name, key);
-        const std::string full = table_name + "." + key;
+        const auto* array = node.as_array();
+        if (!array || array->empty()) {
+            throw Error(path_, line_of(node), table_name + "." + key + " must be an array of numbers");
+        }
+        std::vector<double> out;
+        for (const toml::node& item : *array) out.push_back(value(item, table_name + "." + range_key));
+        return out;
+    }
+
+    double value(const toml::node& node, const std::string& full) {
         double value = 0;
         if (const auto* f = node.as_floating_point()) value = f->get();
         else if (const auto* i = node.as_integer()) value = static_cast<double>(i->get());
@@ -215,6 +238,24 @@ Spec load(const std::string& path) {
 
     r.table("driver");
     spec.driver.beta = r.number("driver", "beta");
+
+    r.table("segment");
+    Segment& g = spec.segment;
+    g.unit_width = r.number("segment", "unit_width");
+    for (double w : r.numbers("segment", "weights", "weight")) {
+        // each weight splits into mirrored pairs of fingers
+        if (static_cast<int>(w) % 2 != 0) throw Error(path, r.line("segment", "weights"), "segment.weights must be even");
+        g.weights.push_back(static_cast<int>(w));
+    }
+    g.pad_strap_width = r.number("segment", "pad_strap_width");
+    g.vddd_decoupling_pf = r.number("segment", "vddd_decoupling_pf");
+    g.vdd_decoupling_pf = r.number("segment", "vdd_decoupling_pf");
+
+    r.table("load");
+    spec.load.bond_inductance_nh = r.number("load", "bond_inductance_nh");
+    spec.load.bond_resistance_ohm = r.number("load", "bond_resistance_ohm");
+    spec.load.board_capacitance_pf = r.number("load", "board_capacitance_pf");
+    spec.load.data_rate_mbps = r.number("load", "data_rate_mbps");
 
     r.refuse_unknown();
     spec.lines = r.lines();

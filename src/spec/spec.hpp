@@ -48,12 +48,30 @@ struct Driver {
     double beta = 0;
 };
 
+// the weighted output segments of the driver; lengths in micrometres
+struct Segment {
+    double unit_width = 0;
+    std::vector<int> weights;
+    double pad_strap_width = 0;
+    double vddd_decoupling_pf = 0;
+    double vdd_decoupling_pf = 0;
+};
+
+struct Load {
+    double bond_inductance_nh = 0;
+    double bond_resistance_ohm = 0;
+    double board_capacitance_pf = 0;
+    double data_rate_mbps = 0;
+};
+
 struct Spec {
     std::string path;
     std::map<std::string, int> lines;  // table.key to its line in the file
     Kit kit;
     Template slice;
     Driver driver;
+    Segment segment;
+    Load load;
 };
 
 struct Range {
