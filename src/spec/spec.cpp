@@ -37,7 +37,7 @@ const std::vector<Range>& ranges() {
         {"template.driver_strap_width", 0.2, 5.0, false},
         {"driver.beta", 0.5, 5.0, false},
         {"segment.unit_width", 0.3, 20.0, false},
-        {"segment.weight", 2, 64, true},
+        {"segment.weights", 2, 64, true},
         {"segment.pad_strap_width", 1.0, 40.0, false},
         {"segment.vddd_decoupling_pf", 0.0, 10000.0, false},
         {"segment.vdd_decoupling_pf", 0.0, 10000.0, false},
@@ -242,7 +242,7 @@ Spec load(const std::string& path) {
     r.table("segment");
     Segment& g = spec.segment;
     g.unit_width = r.number("segment", "unit_width");
-    for (double w : r.numbers("segment", "weights", "weight")) {
+    for (double w : r.numbers("segment", "weights", "weights")) {
         // each weight splits into mirrored pairs of fingers
         if (static_cast<int>(w) % 2 != 0) throw Error(path, r.line("segment", "weights"), "segment.weights must be even");
         g.weights.push_back(static_cast<int>(w));
