@@ -11,6 +11,7 @@ PACKAGES := cmake g++ make pkgconf rsync libboost-dev libtomlplusplus-dev nlohma
             libcli11-dev catch2 iverilog
 
 SLICES := $(foreach c,$(CELLS),$(BUILD)/slices/$(c).gds)
+BLOCKS := $(foreach c,$(SEGMENTS),$(BUILD)/blocks/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS) $(SEGMENTS),$(BUILD)/schematics/$(c).spice)
 EXTRACTED := $(BUILD)/extracted/cells.done
 LIBERTY := $(BUILD)/lib/aslew_typ.lib $(BUILD)/lib/aslew_slow.lib $(BUILD)/lib/aslew_fast.lib
@@ -21,10 +22,10 @@ KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 
 SHELL := /bin/bash
 
-.PHONY: all setup packages program slices schematics extracted lib views block benches test unit signoff clean rebuild
+.PHONY: all setup packages program slices blocks schematics extracted lib views block benches test unit signoff clean rebuild
 .DELETE_ON_ERROR:
 
-all: slices schematics lib block
+all: slices blocks schematics lib block
 
 packages:
 	@echo $(PACKAGES)
@@ -56,6 +57,12 @@ $(BUILD)/slices/%.gds: cells/%.sym spec.toml $(ASLEW)
 $(BUILD)/slices/asdcap%.gds: cells/asdcap.sym spec.toml $(ASLEW)
 	@mkdir -p $(@D)
 	$(ASLEW) slice $< -D tracks=$* -o $@
+
+blocks: $(BLOCKS)
+
+$(BUILD)/blocks/asseg_w%.gds: spec.toml $(ASLEW)
+	@mkdir -p $(@D)
+	$(ASLEW) segment --weight $* -o $@
 
 schematics: $(NETLISTS)
 

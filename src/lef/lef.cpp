@@ -45,6 +45,8 @@ void rects(std::ostringstream& out, const geom::Region& region, int database_uni
 const char* lef_layer(const std::string& layer) {
     if (layer == "Metal1.drawing") return "Metal1";
     if (layer == "Metal2.drawing") return "Metal2";
+    if (layer == "Metal3.drawing") return "Metal3";
+    if (layer == "Metal4.drawing") return "Metal4";
     return nullptr;
 }
 
@@ -63,10 +65,11 @@ std::string macro(const sym::Slice& slice, const std::string& site_name, int dat
     header(out);
     out << "MACRO " << slice.name << "\n  CLASS " << slice.lef_class << " ;\n  ORIGIN 0 0 ;\n  FOREIGN " << slice.name << " 0 0 ;\n"
         << "  SIZE " << um(slice.width, database_units) << " BY " << um(slice.height, database_units) << " ;\n"
-        << "  SYMMETRY X Y ;\n  SITE " << site_name << " ;\n";
+        << "  SYMMETRY X Y ;\n";
+    if (slice.lef_class != "BLOCK") out << "  SITE " << site_name << " ;\n";
     for (const sym::PortView& port : slice.ports) {
         out << "  PIN " << port.name << "\n    DIRECTION " << port.direction << " ;\n    USE " << port.use << " ;\n";
-        if (port.use != "SIGNAL") out << "    SHAPE ABUTMENT ;\n";
+        if (port.use != "SIGNAL" && slice.lef_class != "BLOCK") out << "    SHAPE ABUTMENT ;\n";
         // as in the kit's cell LEF, a figure for each layer that the pin's shapes are on
         std::vector<const char*> port_layers;
         for (const auto& [layer, by_net] : slice.nets) {

@@ -16,6 +16,7 @@ struct Label {
     std::string net;
     int x = 0;
     int y = 0;
+    std::string layer = "Metal1.text";
 };
 
 struct PortView {
@@ -29,7 +30,7 @@ struct PortView {
 
 struct Slice {
     std::string name;
-    std::string lef_class;  // CORE, CORE WELLTAP for the tap cell, CORE SPACER for a slice with no signal
+    std::string lef_class;  // CORE, CORE WELLTAP for the tap cell, CORE SPACER for a slice with no signal, BLOCK
     int width = 0;
     int height = 0;
     std::map<std::string, geom::Region> layers;  // by kit layer name, merged
