@@ -58,11 +58,21 @@ $(BUILD)/slices/asdcap%.gds: cells/asdcap.sym spec.toml $(ASLEW)
 	@mkdir -p $(@D)
 	$(ASLEW) slice $< -D tracks=$* -o $@
 
-blocks: $(BLOCKS)
+blocks: $(BLOCKS) $(BUILD)/blocks/asseg_array.gds
 
 $(BUILD)/blocks/asseg_w%.gds: spec.toml $(ASLEW)
 	@mkdir -p $(@D)
 	$(ASLEW) segment --weight $* -o $@
+
+# the segments stacked in their pad column, flat, for the slew bench
+$(BUILD)/blocks/asseg_array.gds: $(BLOCKS) tools/segment_array.py spec.toml
+	$(PYTHON_EXE) tools/segment_array.py --blocks $(@D) --output $@
+
+$(BUILD)/schematics/asseg_array.spice: $(foreach c,$(SEGMENTS),$(BUILD)/schematics/$(c).spice) schematics/segment.py spec.toml
+	python3 schematics/segment.py asseg_array $(@D) --array
+
+$(BUILD)/extracted/asseg_array.spice: $(BUILD)/blocks/asseg_array.gds $(BUILD)/schematics/asseg_array.spice signoff/asseg_array.toml
+	signoff extract signoff/asseg_array.toml asseg_array
 
 schematics: $(NETLISTS)
 
@@ -75,9 +85,9 @@ $(BUILD)/schematics/asseg_w%.spice: schematics/asseg.sch schematics/asseg.sym sc
 # signoff extract writes the flat netlists that the characterisation and signoff's arcs both simulate
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(SLICES) $(NETLISTS) signoff/aslew.toml
+$(EXTRACTED): $(SLICES) $(BLOCKS) $(NETLISTS) signoff/aslew.toml
 	@mkdir -p $(@D)
-	signoff extract signoff/aslew.toml $(CELLS)
+	signoff extract signoff/aslew.toml $(CELLS) $(SEGMENTS)
 	@touch $@
 
 # typ writes the Verilog models too; slow waits for it and fast for slow, so that each run has every core
