@@ -5,6 +5,8 @@ CELLS := asdly asswd asdff astap asdcap2 asdcap3
 # the driver segments, one cell for each weight in spec.toml
 SEGMENTS := $(shell python3 -c 'import tomllib; print(" ".join(f"asseg_w{w}" for w in tomllib.load(open("spec.toml", "rb"))["segment"]["weights"]))')
 JOBS ?= $(shell nproc)
+CORNER ?= typ
+SLEW_NETLIST ?= $(BUILD)/extracted/asseg_array.spice
 
 # Debian packages that the build and the tests use; the EDA tools and the kit are on the machine
 PACKAGES := cmake g++ make pkgconf rsync libboost-dev libtomlplusplus-dev nlohmann-json3-dev \
@@ -22,7 +24,7 @@ KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 
 SHELL := /bin/bash
 
-.PHONY: all setup packages program slices blocks schematics extracted lib views block benches test unit signoff clean rebuild
+.PHONY: all setup packages program slices blocks schematics extracted lib views block benches sim test unit signoff clean rebuild
 .DELETE_ON_ERROR:
 
 all: slices blocks schematics lib block
@@ -154,14 +156,22 @@ benches: extracted
 	    --kit-netlist $(BUILD)/extracted/sg13g2_dfrbp_1.spice --lef $(BUILD)/slices || exit 1; \
 	done
 
+# the slew bench of the segmented driver at one corner, one ngspice run per setting and, at typ,
+# the hand check; SLEW_NETLIST may name the stand-in of benches/slew_standin.py until the
+# extracted array exists
+sim: $(SLEW_NETLIST)
+	$(PYTHON_EXE) benches/slew.py --corner $(CORNER) --netlist $(SLEW_NETLIST) --jobs $(JOBS)
+
 test: unit signoff
 
 unit: program
 	ctest --test-dir $(PROGRAM_BUILD) --output-on-failure -j $(JOBS)
 
-# the verdict is the last line; build/signoff.txt keeps the whole run for CI
-signoff: all
+# the verdict is each run's last line; build/signoff.txt and build/signoff_array.txt keep the whole
+# runs for CI
+signoff: all $(BUILD)/extracted/asseg_array.spice
 	@set -o pipefail; signoff run signoff/aslew.toml 2>&1 | tee $(BUILD)/signoff.txt
+	@set -o pipefail; signoff run signoff/asseg_array.toml 2>&1 | tee $(BUILD)/signoff_array.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -4,8 +4,9 @@ Design review
 These tables hold the project's record of the reviews of the plan (*Design
 review of the architecture*). Each row gives a finding with its failing case,
 its severity, the fix the plan makes and the test or run that covers it. The
-library holds the row slices asdly, asswd, astap, asdcap2 and asdcap3 and the
-OpenROAD block built from them. A covering test that is not built yet is
+library holds the row slices asdly, asswd, asdff, astap, asdcap2 and asdcap3,
+the OpenROAD block built from them, and the driver segments asseg_w16,
+asseg_w4, asseg_w6 and asseg_w8 with their array. A covering test that is not built yet is
 listed in ``signoff/pending`` under the key given in brackets until it runs.
 
 .. list-table::
@@ -242,8 +243,9 @@ circuits.
      - major
      - Slew is measured at the load on the board side, from the last 20%
        crossing to the first 80% crossing, with an overshoot row.
-     - The slew bench's own measurement, with a hand check on one edge. Not
-       built yet (``plan:review:slew_crossings``).
+     - The slew bench's measurement in ``benches/slew_measure.py`` with the
+       tests ``slew_measure`` and ``slew_hand_check``, and the hand check on
+       one edge in ``make sim CORNER=typ`` (*Segmented driver*, Hand check).
    * - 19
      - OpenROAD's tapcell puts the first tap at the distance in R0 rows and at
        twice the distance in MX rows, so with -distance 36 the first 16 µm of
@@ -253,3 +255,72 @@ circuits.
      - The block flow, which checks every row's taps after tapcell and fails
        when a point lies farther than 18 µm from an astap, and signoff's
        routed check, whose DRC runs the kit's LU.a rule on the block.
+
+Review of the driver and the link
+=================================
+
+The review of the driver's supplies, the receiver and the link's common mode
+found rows 20 to 24, by hand calculation and short ngspice runs on stand-in
+circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - 20
+     - A common-gate nmos receiver input with its source at the line's 0.6 V
+       common mode needs its gate at 1.17 V for 1 µA/µm at ss and -40 C,
+       above the 1.08 V supply.
+     - major
+     - asrx is an nmos pair behind a resistive level shift that lifts the
+       gates' common mode to about 0.8 V, so the gates see 0.6 of the line
+       swing.
+     - The asrx bench at ss, 1.08 V and -40 C. Not built yet
+       (``plan:bench:asrx_cold``).
+   * - 21
+     - The driver nmos bodies and their ptap guard ring sit on the substrate,
+       tied to the quiet VSS, so VSSD bounce couples into VSS through the
+       drain and well junctions. A VDD ripple row measured against on-chip
+       VSS sees none of it.
+     - major
+     - The bounce report gives the quiet VDD and VSS ripple, each against
+       board ground behind its own bond wire, with the extracted guard rings
+       and substrate ties in the bench, each against a stored bound.
+     - The slew bench (``make sim``) reports both ripples against board
+       ground on the extracted ``asseg_array``, whose guard rings and nmos
+       bodies are on VSS. The stored bounds and the bounce report with all
+       segments forced on are not built yet (``plan:bench:bounce``).
+   * - 22
+     - With an ideal board supply the on-chip VDDD droop is the VDDD wire's
+       L di/dt plus its IR drop, so a droop row sized by decoupling judges the
+       same figure twice.
+     - minor
+     - The droop row is dropped. The di/dt row stays, and the quiet-supply
+       rows size the decoupling.
+     - The slew bench prints the peak voltage across the VDDD and VSSD wires
+       for each setting. The bounce report's di/dt row and the stagger-short
+       fault are not built yet (``plan:bench:bounce``,
+       ``plan:fault:stagger_shorted``).
+   * - 23
+     - The plan measured slew at the pad in one place and at the load in
+       another, and put the asstg chains between the select register and
+       the segments, while the stagger belongs on the data input.
+     - minor
+     - Slew is measured at the load on the board side, and asstg delays the
+       segments' data input D.
+     - The slew bench measures at the load (``make sim``). asstg and its
+       place on D are not built yet (``plan:cell:asstg``,
+       ``plan:structure:asseg_array``).
+   * - 24
+     - A plain resistive divider cannot hold the link's common mode at a
+       fixed 0.6 V over the supply corners.
+     - minor
+     - The common mode is half the driver supply with a tolerance, and the
+       top source's headroom at slow is 0.44 V.
+     - The astx swing and common-mode rows at typ, slow and fast. Not built
+       yet (``plan:bench:astx_swing``).

@@ -87,9 +87,10 @@ public:
         pmos_ = nm(spec_.segment.unit_width * spec_.driver.beta, "segment.unit_width times driver.beta");
         line_ = via_ + 2 * via_side_;
         line_pitch_ = std::max(metal_width_, line_) + std::max(metal_space_, metal1_space_);
-        // the template's well reaches past a neighbour's side and past its VDD edge
+        // The template's well reaches past a neighbouring slice's side. Above and below, a neighbouring
+        // row meets the block's VSS rail with its own, so its well begins nwell_bottom away.
         side_keepout_ = keepout_ + slice_.nwell_overhang;
-        edge_keepout_ = keepout_ + (slice_.nwell_top - slice_.height);
+        edge_keepout_ = std::max(0, keepout_ - slice_.nwell_bottom);
     }
 
     sym::Slice run() {
@@ -199,6 +200,11 @@ private:
         ntap_outer_ = std::max(pmos_bottom_ + pmos_ + guard_, pmos_lines_[3] + via_half + metal1_space_);
         if (ptap_outer_ - ring_ < slice_.rail_width / 2 + metal1_space_) {
             throw Error(spec_.path, spec::line(spec_, "segment.unit_width"), "the segment's nmos guard ring reaches the VSS rail");
+        }
+        const auto [band_low, band_high] = pad_band(0);
+        if (band_high - band_low < metal_width_) {
+            throw Error(spec_.path, spec::line(spec_, "template.vddd_strap_centre"),
+                        "the driver straps leave no Metal3 band for PAD between them");
         }
         nwell_top_ = ntap_outer_ + ring_ + nwell_tie_enclosure_;
         nwell_bottom_ = nwell_bottom;
@@ -730,7 +736,9 @@ private:
 }
 
 sym::Slice segment(int fingers, const spec::Spec& spec, const sym::Template& slice, const geom::Rules& rules) {
-    if (fingers < 2 || fingers % 2) throw Error(spec.path, 0, "a segment's weight must be even and at least 2, not " + std::to_string(fingers));
+    if (fingers < 2 || fingers > 64 || fingers % 2) {
+        throw Error("", 0, "a segment's weight must be an even number from 2 to 64, not " + std::to_string(fingers));
+    }
     return Segment(fingers, spec, slice, rules).run();
 }
 
