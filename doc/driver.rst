@@ -132,7 +132,7 @@ the bench.
 .. code-block:: sh
 
    make sim CORNER=typ
-   make sim CORNER=slow JOBS=3 SLEW_NETLIST=build/standin/asseg_array.spice
+   make sim CORNER=slow JOBS=2 SLEW_NETLIST=build/schematics/asseg_array.spice
 
 ``make sim`` calls ``benches/slew.py``.
 
@@ -222,9 +222,9 @@ with the same resistance in series. ``spec.toml`` holds the values.
    * - ``load.data_rate_mbps``
      - 500
    * - ``segment.vddd_decoupling_pf``
-     - 20.0
+     - 100.0
    * - ``segment.vdd_decoupling_pf``
-     - 10.0
+     - 100.0
 
 D rises at 1 ns and then falls, rises and falls again, one bit apart, each
 edge 100 ps from rail to rail. The bench measures the second rising and the
@@ -329,20 +329,11 @@ missing, empty, short, garbled and non-finite inputs.
 Datasheet
 ---------
 
-The figures below come from a schematic stand-in, not from the extracted
-array. Its segments are written to the circuit of the segment block in
-*aslew architecture* (Segmented driver, Segment block), with no layout
-parasitics, and ``benches/slew_standin.py`` joins them into
-``asseg_array``:
+The figures come from the extracted ``asseg_array`` with wire resistance, on
+the commit that added this table. The window's bounds are not in
+``spec.toml`` yet, so no figure is judged.
 
-.. code-block:: sh
-
-   python3 benches/slew_standin.py build/schematics/asseg_w16.spice build/schematics/asseg_w4.spice \
-       build/schematics/asseg_w6.spice build/schematics/asseg_w8.spice -o build/standin/asseg_array.spice
-
-The window's bounds are not in ``spec.toml`` yet, so no figure is judged.
-
-Typ, from ``make sim CORNER=typ JOBS=3 SLEW_NETLIST=build/standin/asseg_array.spice``:
+Typ, from ``make sim CORNER=typ``:
 
 .. list-table::
    :header-rows: 1
@@ -358,171 +349,168 @@ Typ, from ``make sim CORNER=typ JOBS=3 SLEW_NETLIST=build/standin/asseg_array.sp
      - VSS ripple (mV)
    * - 0
      - rise
-     - 525.2
-     - 113
-     - 521.4
-     - 253
-     - 198
-     - 56
-     - 55
+     - 495.7
+     - 3
+     - 441.7
+     - 207
+     - 210
+     - 81
+     - 81
    * - 0
      - fall
-     - 472.0
-     - 149
-     - 518.6
-     - 176
-     - 239
-     - 61
-     - 61
-   * - 1
-     - rise
-     - 441.4
-     - 132
-     - 457.3
-     - 281
-     - 198
-     - 57
-     - 55
-   * - 1
-     - fall
-     - 400.0
-     - 171
-     - 457.0
-     - 167
-     - 266
-     - 64
-     - 65
-   * - 2
-     - rise
-     - 357.5
-     - 141
-     - 382.6
-     - 306
-     - 188
-     - 59
-     - 58
-   * - 2
-     - fall
-     - 327.1
-     - 195
-     - 386.5
-     - 169
-     - 291
-     - 69
-     - 70
-   * - 3
-     - rise
-     - 283.6
-     - 143
-     - 327.0
-     - 329
-     - 172
-     - 63
-     - 62
-   * - 3
-     - fall
-     - 259.7
-     - 217
-     - 333.3
-     - 188
-     - 315
-     - 73
-     - 75
-
-Slow, from ``make sim CORNER=slow JOBS=3 SLEW_NETLIST=build/standin/asseg_array.spice``:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Edge
-     - 20 % to 80 % (ps)
-     - Overshoot (mV)
-     - Delay (ps)
-     - VDDD wire (mV)
-     - VSSD wire (mV)
-     - VDD ripple (mV)
-     - VSS ripple (mV)
-   * - 0
-     - rise
-     - 699.3
-     - 40
-     - 755.8
-     - 161
-     - 104
-     - 60
-     - 61
-   * - 0
-     - fall
-     - 638.8
-     - 71
-     - 741.5
-     - 118
-     - 170
-     - 73
-     - 73
-   * - 1
-     - rise
-     - 612.9
-     - 75
-     - 683.8
-     - 184
-     - 115
-     - 60
-     - 61
-   * - 1
-     - fall
-     - 562.8
-     - 109
-     - 675.9
-     - 124
-     - 196
-     - 74
-     - 74
-   * - 2
-     - rise
-     - 518.4
-     - 108
-     - 602.1
+     - 433.7
+     - 5
+     - 429.9
      - 203
-     - 145
-     - 61
-     - 62
+     - 186
+     - 71
+     - 71
+   * - 1
+     - rise
+     - 388.7
+     - 6
+     - 385.5
+     - 237
+     - 239
+     - 83
+     - 83
+   * - 1
+     - fall
+     - 339.3
+     - 25
+     - 369.6
+     - 237
+     - 218
+     - 74
+     - 74
+   * - 2
+     - rise
+     - 301.3
+     - 10
+     - 318.5
+     - 274
+     - 275
+     - 85
+     - 85
    * - 2
      - fall
-     - 481.9
-     - 145
-     - 600.3
-     - 130
-     - 217
-     - 75
-     - 74
+     - 265.3
+     - 65
+     - 308.4
+     - 275
+     - 254
+     - 79
+     - 79
    * - 3
      - rise
-     - 428.1
-     - 128
-     - 524.7
-     - 215
-     - 169
-     - 64
-     - 63
+     - 230.1
+     - 43
+     - 286.2
+     - 309
+     - 309
+     - 90
+     - 90
    * - 3
      - fall
-     - 401.1
-     - 175
-     - 529.6
-     - 156
-     - 231
-     - 74
-     - 73
+     - 201.7
+     - 107
+     - 279.9
+     - 313
+     - 291
+     - 86
+     - 86
 
-From code 0 to code 3 the 20 % to 80 % time falls by a factor of 1.85 for
-the rising and 1.82 for the falling edge at typ, and 1.63 and 1.59 at slow.
+Slow, from ``make sim CORNER=slow``:
 
-The hand check of the typ run measured 26.29 ohm pulling up and 23.45 ohm
-pulling down, and 160.5 ps and 143.3 ps with the driver against 141.3 ps and
-129.5 ps with the resistors, ratios of 1.136 and 1.107.
+.. list-table::
+   :header-rows: 1
 
-Each ngspice run took 8 s to 18 s with three at a time, at a time step of
-2 ps over 9 ns. The typ corner's six transient runs and its DC run took 34 s
-in all, and the slow corner's four runs 30 s.
+   * - Code
+     - Edge
+     - 20 % to 80 % (ps)
+     - Overshoot (mV)
+     - Delay (ps)
+     - VDDD wire (mV)
+     - VSSD wire (mV)
+     - VDD ripple (mV)
+     - VSS ripple (mV)
+   * - 0
+     - rise
+     - 747.0
+     - -10
+     - 653.3
+     - 129
+     - 130
+     - 78
+     - 78
+   * - 0
+     - fall
+     - 669.7
+     - 1
+     - 635.3
+     - 130
+     - 119
+     - 77
+     - 76
+   * - 1
+     - rise
+     - 603.3
+     - 0
+     - 554.5
+     - 148
+     - 149
+     - 79
+     - 79
+   * - 1
+     - fall
+     - 540.1
+     - 2
+     - 542.5
+     - 150
+     - 137
+     - 79
+     - 78
+   * - 2
+     - rise
+     - 466.3
+     - 4
+     - 476.4
+     - 171
+     - 172
+     - 81
+     - 81
+   * - 2
+     - fall
+     - 417.9
+     - 11
+     - 465.8
+     - 174
+     - 158
+     - 82
+     - 82
+   * - 3
+     - rise
+     - 360.2
+     - 6
+     - 408.2
+     - 194
+     - 193
+     - 85
+     - 84
+   * - 3
+     - fall
+     - 325.4
+     - 35
+     - 399.4
+     - 197
+     - 180
+     - 88
+     - 87
+
+From the slow setting (code 0) to the fast one (code 3) the 20 % to 80 %
+time falls by a factor of 2.15 for either edge at typ, and by 2.07 for the
+rising and 2.06 for the falling edge at slow.
+
+The hand check at typ gave mean on-resistances of code 3 of 47.55 ohm pulling
+up and 46.74 ohm pulling down, and ratios of the driver's 20 % to 80 % time to the
+resistors' of 0.835 rising and 0.812 falling, inside its band of 0.8 to 1.25.
