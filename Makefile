@@ -111,16 +111,20 @@ $(BUILD)/lib/aslew_fast.lib: $(EXTRACTED) cells/char.toml signoff/aslew.toml sig
 	echo "aslew char --corner fast: $$SECONDS s, $$(nproc) processors"
 
 # copies the built views into the committed folders, which signoff's rebuilt check compares
-views: lib slices
+views: lib slices blocks
 	@mkdir -p lib lef verilog
 	cp $(LIBERTY) lib/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(foreach c,$(CELLS),$(BUILD)/slices/$(c).lef) $(BUILD)/slices/aslew_slice.lef lef/
+	@mkdir -p lef/blocks
+	cp $(foreach c,$(SEGMENTS),$(BUILD)/blocks/$(c).lef) lef/blocks/
 
 # the routed block of the row slices, with the kit's antenna deck on its GDS and hold at fast; the
 # summary ends with the flow's wall time. run_drc.py gives its --density_thr to every deck as the
 # thread count.
-block: slices lib
+block: $(BLOCK)/done
+
+$(BLOCK)/done: $(SLICES) $(LIBERTY) structures/block.v structures/block.sdc $(wildcard flow/*) spec.toml
 	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)/antenna
 	@SECONDS=0; \
 	SPEC=spec.toml SLICES=$(BUILD)/slices LIBERTY=$(BUILD)/lib/aslew_typ.lib NETLIST=structures/block.v RUN=$(BLOCK) THREADS=$(JOBS) \
@@ -144,6 +148,7 @@ block: slices lib
 	  openroad -exit -no_init -log $(BLOCK)/timing.log flow/block_sta.tcl > $(BLOCK)/timing_openroad.txt 2>&1 \
 	  || { tail -n 20 $(BLOCK)/timing_openroad.txt; exit 1; }
 	@cat $(BLOCK)/summary.txt $(BLOCK)/timing.txt
+	@touch $@
 
 # the stage delay bench loads each tap with the kit's flop until asdff is drawn
 benches: extracted

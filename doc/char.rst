@@ -47,8 +47,8 @@ compares ``lib`` and ``lef`` with what CI builds again.
      - ``build/extracted``
      - the folder of ``CELL.spice``
    * - ``--lef``
-     - ``build/slices``
-     - the folder of ``CELL.lef``, whose size gives the area
+     - ``build/slices`` and ``build/blocks``
+     - a folder of ``CELL.lef``, whose size gives the area, given once for each folder; the first that holds the cell's LEF serves
    * - ``--runs``
      - ``build/char``
      - one folder per ngspice run below ``CORNER/CELL``
@@ -173,9 +173,10 @@ each pin capacitance takes the greatest value over them, figure by figure.
 An arc that is positive in one side state and negative in another is refused,
 since no cell needs one yet.
 
-The grid is eight input transitions from 10 ps to 1.28 ns and eight loads
-from 0.5 fF to 64 fF, each twice the one before. The reference point of the
-Verilog delays and the pin capacitances is 40 ps and 4 fF. astap, asdcap2
+The slices' grid is eight input transitions from 10 ps to 1.28 ns and eight
+loads from 0.5 fF to 64 fF, each twice the one before. The reference point of
+the Verilog delays and the pin capacitances is 40 ps and 4 fF. The driver
+segments have a grid of their own, which "Three-state cells" describes. astap, asdcap2
 and asdcap3 have no signal pins, so their entries hold area and leakage
 only, with ``dont_use``.
 
@@ -241,16 +242,145 @@ Every value that a run prints is read strictly. A line that is not a number,
 a missing value, a duplicate, or any ngspice line that reports an error or a
 failed measure stops the characterisation, and no Liberty file is written.
 
+Three-state cells
+-----------------
+
+The driver segments ``asseg_w16``, ``asseg_w4``, ``asseg_w6`` and
+``asseg_w8`` are three-state cells. Their entries in ``cells/char.toml``
+name the condition that turns the output off, the supply ports and a grid of
+their own.
+
+.. code-block:: toml
+
+   [[cell]]
+   name = "asseg_w16"
+   inputs = ["D", "EN"]
+   outputs = { PAD = "D" }
+   three_state = { PAD = "!EN" }
+   supplies = { VDDD = "vdd", VSSD = "0", VSS = "0" }
+   grid = "pad"
+
+``three_state`` maps an output to one input pin, inverted or not, and that
+pin may not appear in the output's function. A cell with ``three_state`` has
+one output. ``supplies`` maps each supply port to ``"vdd"``, the corner's
+supply, or ``"0"``, with exactly one port at ``"vdd"``. A cell without it has
+VDD at the supply and VSS at 0. A flop can't have either key. The
+characteriser refuses a garbled entry with its file and line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level in every run
+   * - D
+     - input
+     - driven
+   * - EN
+     - input
+     - driven
+   * - PAD
+     - output, off while EN is low
+     - loaded
+   * - VDDD
+     - supply
+     - the corner's supply
+   * - VSSD
+     - supply
+     - 0
+   * - VSS
+     - substrate
+     - 0
+
+``grid = "pad"`` names the table ``[grids.pad]``, which holds the input
+transitions, the loads, the settling time and the reference point in place
+of ``[grid]`` and ``[reference]``. The pad grid has the input transitions
+40 ps, 160 ps and 640 ps and the loads 0.25 pF, 1 pF, 2 pF, 4 pF and 8 pF,
+which reach the bench's load of the pad, its bond wire and the board. The
+reference point of the Verilog delays and the pin capacitances is 160 ps and
+4 pF. Each edge has 1 ns plus 1.5 ns per pF to settle, 13 ns at 8 pF, where
+the slices' 150 ns per pF would make it 1.2 µs, and each run checks that the
+output ends within 1 % of its rail, the weakest segment at slow too.
+
+``window_steps = 200`` makes the largest time step each edge's window over
+200, and not less than 5 ps, where the slices' runs take 5 ps throughout.
+Against 400 steps, in
+``aslew char --corner typ`` on a copy of ``cells/char.toml`` that holds only
+the segments, the delays moved by less than 1 % and the transitions by at
+most 2.1 % or 1.4 ps. The output's internal energy moved by up to 28 fJ,
+which is small beside the load's C V² of 11.5 pJ at 8 pF but up to 28 % of
+the internal energy itself at the largest loads.
+
+The Liberty file gives each segment ``pg_pin`` groups, with VDDD as
+``primary_power``, VSSD as ``primary_ground`` and VSS as ``backup_ground``,
+``voltage_map`` entries for the three, and ``related_power_pin`` and
+``related_ground_pin`` on every signal pin. The slices keep VDD and VSS out
+of their Liberty entries, as before. PAD has ``three_state : "!EN"`` and a
+capacitance. Energy is drawn from VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Liberty timing type
+     - Definition
+   * - D to PAD
+     - ``combinational``
+     - with EN high, as for the slices
+   * - EN to PAD, rise and fall
+     - ``three_state_enable``, positive unate
+     - from 50 % of EN's rise to 50 % of PAD, with D high for the rise table and low for the fall table. PAD starts at the other rail, held there by a conductance of 10 mS that lets go 0.1 ns before EN starts to move.
+   * - EN to PAD, rise and fall
+     - ``three_state_disable``, negative unate
+     - from 50 % of EN's fall until the current that PAD delivers into an ideal source, which holds PAD a tenth of the supply inside the rail that D gives it, has fallen to a tenth of its value before the edge. The rise table is 0 to z, with D low, and the fall table 1 to z. Its transition is the time in which that current falls from nine tenths to a tenth. Neither depends on the load, so every column of a row is the same.
+   * - PAD capacitance
+     - ``capacitance`` of PAD
+     - the charge that a source delivers into PAD over one swing at the reference transition, divided by the supply, with EN low and no load, the greater over D's two levels
+   * - leakage
+     - ``leakage_power``
+     - the power drawn from VDDD at DC in each of the four states of D and EN
+
+The enable's energy on PAD is what the edge draws beyond the same edge when
+PAD already stands at D's level, and EN's ``internal_power`` groups, one for
+each level of D, hold that quiet enable on the rise and the disable on the
+fall. D's group while EN is low holds each edge of D from the steady state
+before it, one run for each edge. A node between two devices that are both
+off keeps its level from one edge to the next in a fast sequence, but takes
+its steady level after a long wait, from which the next edge charges it, and
+signoff's arcs check runs each edge from the steady state too. EN's
+capacitance is the greater over D's levels of the enable at the reference
+point and the disable at the reference transition. D's is the greater over
+its runs with EN high and low.
+
+signoff's arcs check simulates the enable as these runs do, with PAD pulled
+to the other rail before EN moves. It does not simulate the disable, and
+notes ``three_state_disable`` as an entry type that it leaves out, so the
+disable tables are the characteriser's own, with the tests below.
+
+Each segment takes 10 ngspice runs at each corner. They are three runs of D
+to PAD, one for each input transition, three of the enable, each holding
+every load, the quiet enable and the disable at the reference load for both
+levels of D, one for the disable delays, one for PAD's capacitance, one for
+D's edges while EN is low, and the leakage.
+
 Verilog models
 --------------
 
 The typ run writes one model per cell into the ``--verilog`` folder. A
 combinational cell's outputs are continuous assignments of its functions, and
 every specify delay is the typ table's value at the reference point. Every
-module has VDD and VSS as ``inout`` ports, which the model does not use, so
-that a netlist from OpenROAD's ``write_verilog`` compiles with or without
-``-include_pwr_gnd``. astap, asdcap2 and asdcap3 have these two ports and
-nothing else.
+module has its supply ports as ``inout`` ports, which the model does not use,
+so that a netlist from OpenROAD's ``write_verilog`` compiles with or without
+``-include_pwr_gnd``. These are VDD and VSS for the slices and VDDD, VSSD and
+VSS for the segments, in the netlist's order. astap, asdcap2 and asdcap3 have
+VDD and VSS and nothing else.
+
+A three-state output is ``EN ? D : 1'bz``, so PAD floats while EN is low
+and is unknown while EN is unknown. Its specify path from EN has the six
+delays of Verilog, 0 to 1, 1 to 0, 0 to z, z to 1, 1 to z and z to 0. The
+enable's rise and fall tables give z to 1 and z to 0 and stand for 0 to 1 and
+1 to 0, which an edge of EN never gives. The disable's rise table gives 0 to
+z and its fall table 1 to z, as OpenSTA reads them.
 
 A flip-flop keeps its state in a user-defined primitive of its own, named
 after the cell with ``_state`` and written in the polarity of its clock and
@@ -294,8 +424,9 @@ Results
 -------
 
 These figures are from ``lib/aslew_typ.lib``, ``lib/aslew_slow.lib`` and
-``lib/aslew_fast.lib`` as ``make lib`` wrote them, at the reference point of
-40 ps and 4 fF, and for constraints at 40 ps on both pins.
+``lib/aslew_fast.lib`` as ``aslew char`` wrote them at each corner, at the
+slices' reference point of 40 ps and 4 fF, and for constraints at 40 ps on
+both pins.
 
 .. list-table::
    :header-rows: 1
@@ -467,12 +598,221 @@ asdly's leakage hardly rises at slow because most of it is gate current
 through its long load devices, which falls with the lower supply, and rises
 at fast with the higher one. asdff's leakage is the mean over its states.
 
-Each corner takes 39 ngspice runs for the combinational cells, and asdff adds
-82 runs for its arcs, quiet edges, capacitances and leakage and 108
-constraint searches of about 12 bisection rounds. With all eight processors
+The segments' figures are at their reference point of 160 ps and 4 pF. The
+disable is the same at every load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - typ rise (ps)
+     - typ fall (ps)
+     - slow rise (ps)
+     - slow fall (ps)
+     - fast rise (ps)
+     - fast fall (ps)
+   * - asseg_w16 D to PAD
+     - 338.4
+     - 321.5
+     - 514.0
+     - 499.8
+     - 231.3
+     - 219.6
+   * - asseg_w16 EN to PAD, enable
+     - 335.5
+     - 391.4
+     - 503.1
+     - 593.8
+     - 233.7
+     - 276.8
+   * - asseg_w16 EN to PAD, disable
+     - 157.8
+     - 98.4
+     - 211.8
+     - 132.3
+     - 120.5
+     - 69.9
+   * - asseg_w4 D to PAD
+     - 939.6
+     - 881.8
+     - 1472.7
+     - 1424.0
+     - 612.9
+     - 598.5
+   * - asseg_w4 EN to PAD, enable
+     - 937.0
+     - 928.6
+     - 1462.7
+     - 1487.8
+     - 615.2
+     - 639.0
+   * - asseg_w4 EN to PAD, disable
+     - 133.0
+     - 101.9
+     - 180.8
+     - 137.6
+     - 100.1
+     - 71.3
+   * - asseg_w6 D to PAD
+     - 671.9
+     - 634.0
+     - 1044.8
+     - 1015.5
+     - 442.7
+     - 430.8
+   * - asseg_w6 EN to PAD, enable
+     - 669.0
+     - 696.8
+     - 1035.0
+     - 1099.7
+     - 445.1
+     - 482.0
+   * - asseg_w6 EN to PAD, disable
+     - 150.3
+     - 100.0
+     - 201.9
+     - 135.4
+     - 111.8
+     - 70.5
+   * - asseg_w8 D to PAD
+     - 539.1
+     - 508.7
+     - 833.9
+     - 809.0
+     - 358.8
+     - 346.1
+   * - asseg_w8 EN to PAD, enable
+     - 536.1
+     - 581.6
+     - 823.1
+     - 908.7
+     - 360.9
+     - 405.4
+   * - asseg_w8 EN to PAD, disable
+     - 162.5
+     - 99.9
+     - 216.6
+     - 135.4
+     - 121.5
+     - 70.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - typ capacitance (fF)
+     - slow capacitance (fF)
+     - fast capacitance (fF)
+     - typ leakage (pW)
+     - slow leakage (pW)
+     - fast leakage (pW)
+   * - asseg_w16
+     - D
+     - 97.06
+     - 94.24
+     - 101.07
+     - 3698
+     - 22974
+     - 5874
+   * -
+     - EN
+     - 65.35
+     - 63.25
+     - 67.72
+     -
+     -
+     -
+   * -
+     - PAD
+     - 93.99
+     - 95.95
+     - 92.57
+     -
+     -
+     -
+   * - asseg_w4
+     - D
+     - 28.19
+     - 27.45
+     - 29.28
+     - 962
+     - 6000
+     - 1509
+   * -
+     - EN
+     - 23.05
+     - 22.44
+     - 23.83
+     -
+     -
+     -
+   * -
+     - PAD
+     - 36.97
+     - 37.46
+     - 36.62
+     -
+     -
+     -
+   * - asseg_w6
+     - D
+     - 39.73
+     - 38.69
+     - 41.42
+     - 1406
+     - 8743
+     - 2223
+   * -
+     - EN
+     - 29.31
+     - 28.49
+     - 30.25
+     -
+     -
+     -
+   * -
+     - PAD
+     - 46.35
+     - 47.09
+     - 45.82
+     -
+     -
+     -
+   * - asseg_w8
+     - D
+     - 50.99
+     - 49.56
+     - 52.97
+     - 1849
+     - 11487
+     - 2937
+   * -
+     - EN
+     - 35.47
+     - 34.45
+     - 36.66
+     -
+     -
+     -
+   * -
+     - PAD
+     - 55.91
+     - 56.90
+     - 55.20
+     -
+     -
+     -
+
+Each corner takes 39 ngspice runs for the combinational cells, the four
+segments add 40, and asdff adds 82 runs for its arcs, quiet edges,
+capacitances and leakage and 108 constraint searches of about 12 bisection
+rounds. With all eight processors
 of the development machine, while other characterisations ran beside it,
 ``make lib`` took 363 s at typ, 197 s at slow and 299 s at fast. The wall time of a clean-clone run of ``.ci/run`` on two processors
-is in its log after ``aslew char``.
+is in its log after ``aslew char``. The segments alone, from a copy of
+``cells/char.toml`` that holds only them, took 81 s at typ and 74 s at slow
+with ``-j 2`` on the development machine while other work ran beside it.
 
 Checks
 ------
@@ -492,8 +832,10 @@ ctest.
      - asdly's A to Y delays and transitions at 1.28 ns and 0.5 fF against a plain ngspice deck written apart from the characteriser, within 3 % or 2 ps, where rise and fall differ by more than that
    * - ``char_setup_plain``
      - asdff's setup time of D against the falling CLK at 40 ps on both, for rising and falling D, against a plain ngspice deck that steps D's arrival by 5 ps; each must agree with the Liberty value within one step plus the search's resolution
+   * - ``char_disable_plain``
+     - asseg_w4's disable from EN at 160 ps, 0 to z and 1 to z, against a plain ngspice deck that holds PAD by a source and writes its current, from which the check finds the fall to a tenth itself; each must agree with the Liberty value within 3 % or 2 ps, where the two differ by more than that
    * - ``hand_check_inputs``
-     - the two plain-deck checks on a missing log, a line without its value, a value that is not a number or not finite, a missing measure or point, and missing settings, each of which must be refused
+     - the three plain-deck checks on a missing log or waveform, a line without its value, a value that is not a number or not finite, a time that goes back, a missing measure or point, missing settings, a driver under 1 µA before the edge and a current that never falls, each of which must be refused
    * - ``power_check``
      - the typ Liberty's energy per cycle in OpenSTA against the power bench, within 10 %, for asdff with D toggling and with D low and for asdly with A toggling
    * - ``power_check_double_count``
@@ -502,8 +844,10 @@ ctest.
      - the power check's reader of OpenSTA's report on a missing, short, garbled or repeated row and a total that is not the sum, the 10 % band from both sides, a missing Liberty, deck or ``sta``
    * - ``verilog_flop``, ``verilog_netlist``
      - the flop model's X handling and notifier in Icarus, and every model compiled with a netlist of every cell
+   * - ``verilog_three_state``
+     - the committed model of each segment and the writer's models of an enable acting while high and while low, in Icarus: PAD is z while the enable is off whatever D is, follows D while it is on, and is x while the enable or D is unknown
    * - unit tests
-     - the result parser on a garbled, a missing and a failed measure and an unsettled output, the worst side state and the slowest arc in both orders, the bisection's window and bounds, the settings, the corners of signoff's configuration and its includes, the outputs that an edge switches, the sharing of energy in either load order, a flop's quiet, switching and impossible edges, the input pins' energy groups and the Verilog writer
+     - the result parser on a garbled, a missing and a failed measure and an unsettled output, the worst side state and the slowest arc in both orders, the bisection's window and bounds, the settings, the corners of signoff's configuration and its includes, the outputs that an edge switches, the sharing of energy in either load order, a flop's quiet, switching and impossible edges, the input pins' energy groups and the Verilog writer; for the three-state cells, a garbled ``three_state``, ``supplies`` or ``grid`` entry with its file and line, the Liberty writer's supply groups, condition and enable and disable arcs for either polarity, the Verilog model, the disable log on a missing, garbled or failed value and a driver just under and just over 1 µA before the edge, the slowest data state in either order, and the pull in the decks
 
 The hand value of the capacitance is 2.53 fF against 2.10 fF in the Liberty.
 It counts the channel at its strong-inversion capacitance and leaves out the

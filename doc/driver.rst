@@ -111,6 +111,55 @@ to EN3 labelled by the segment's index. Its netlist, from
 ``schematics/segment.py --array``, joins the four segment netlists at PAD and
 the supplies. ``signoff/asseg_array.toml`` extracts it with wire resistance.
 
+PAD capacitance
+~~~~~~~~~~~~~~~
+
+With EN low both output devices of every finger are off, and PAD sees their
+drain junctions, the overlap of their gates, which the predriver holds at a
+rail, and the wiring. The test ``pad_capacitance`` reckons the junctions from
+each drain's area and perimeter in the extracted netlist with the zero-bias
+capacitances of the kit's PSP cards (``cjorbot`` per area, ``cjorsti`` and
+``cjorgat`` per length), the overlap from their ``lov``, ``toxovo`` and
+``epsroxo``, and adds the extracted wiring capacitance on PAD. The typ
+Liberty's capacitance must lie within 0.7 to 1.4 of that sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Junctions (fF)
+     - Overlap (fF)
+     - Wiring (fF)
+     - Liberty (fF)
+     - Liberty over the sum
+   * - asseg_w16
+     - 19.50
+     - 28.47
+     - 43.43
+     - 93.99
+     - 1.028
+   * - asseg_w4
+     - 4.87
+     - 7.12
+     - 24.43
+     - 36.97
+     - 1.015
+   * - asseg_w6
+     - 7.31
+     - 10.68
+     - 27.48
+     - 46.35
+     - 1.020
+   * - asseg_w8
+     - 9.75
+     - 14.24
+     - 30.70
+     - 55.91
+     - 1.022
+
+The junctions and the wiring alone give 62.93 fF for asseg_w16, which the
+Liberty exceeds by 1.49 times. The gate overlap is the rest.
+
 The test ``segment_keepout`` places asseg_w4 between rows of asdcap2 on every
 side, in both flips, and runs the kit's main DRC deck on it with no
 violation. With the side columns moved 5 nm towards the block it reports

@@ -149,7 +149,7 @@ int main(int argc, char** argv) {
     characterise->add_option("--cells", request.settings, "thresholds, grid and cell functions");
     characterise->add_option("--limits", request.limits, "signoff's configuration, whose files hold the corners");
     characterise->add_option("--extracted", request.extracted, "the folder of signoff extract's CELL.spice");
-    characterise->add_option("--lef", request.lef, "the folder of the cells' LEF files");
+    characterise->add_option("--lef", request.lef, "a folder of the cells' LEF files, given once for each");
     characterise->add_option("--runs", request.runs, "the folder that holds one folder per ngspice run");
     characterise->add_option("-o,--liberty", request.liberty, "the Liberty file to write")->required();
     characterise->add_option("--verilog", request.verilog, "a folder for the Verilog models, written from these tables");

@@ -36,5 +36,17 @@ expect_failure "setup, value not finite" "not finite" "$python" "${setup[@]}" "$
 expect_failure "setup, missing points" "gave no result for" "$python" "${setup[@]}" "$cases/setup_missing_points.log" lib/aslew_typ.lib cells/char.toml
 expect_failure "setup, missing settings" "nowhere.toml" "$python" "${setup[@]}" "$cases/setup_missing_points.log" lib/aslew_typ.lib "$cases/nowhere.toml"
 
+disable=(tests/char_disable_plain.py tests/cases/char/asseg_disable_plain.sp)
+good=$cases/disable_good.txt
+expect_failure "disable, missing waveform" "nowhere.txt: cannot read" "$python" "${disable[@]}" "$cases/nowhere.txt" "$good" lib/aslew_typ.lib
+expect_failure "disable, value not a number" "disable_garbled.txt:6: '2.5e-10  1.0e-3x' is not two numbers" \
+  "$python" "${disable[@]}" "$good" "$cases/disable_garbled.txt" lib/aslew_typ.lib
+expect_failure "disable, row without a current" "disable_short_row.txt:6: expected a time and a current" \
+  "$python" "${disable[@]}" "$cases/disable_short_row.txt" "$good" lib/aslew_typ.lib
+expect_failure "disable, time going back" "disable_backwards.txt:9: the time does not rise" \
+  "$python" "${disable[@]}" "$cases/disable_backwards.txt" "$good" lib/aslew_typ.lib
+expect_failure "disable, driver under 1 uA" "delivers 9e-07 A before the edge" "$python" "${disable[@]}" "$good" "$cases/disable_weak.txt" lib/aslew_typ.lib
+expect_failure "disable, current that stays" "never falls" "$python" "${disable[@]}" "$cases/disable_stuck.txt" "$good" lib/aslew_typ.lib
+
 ((failures)) && exit 1
 exit 0

@@ -14,7 +14,7 @@ struct Request {
     std::string limits = "signoff/aslew.toml";      // with the files it includes
     std::string corner;
     std::string extracted = "build/extracted";  // CELL.spice
-    std::string lef = "build/slices";           // CELL.lef
+    std::vector<std::string> lef = {"build/slices", "build/blocks"};  // folders of CELL.lef, the first that has it
     std::string runs = "build/char";            // one folder per ngspice run below CORNER/
     std::string liberty;                        // the file to write
     std::string verilog;                        // a folder for CELL.v, or empty

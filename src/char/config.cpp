@@ -6,6 +6,7 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cctype>
 #include <cstdio>
 #include <set>
 
@@ -151,6 +152,88 @@ void read_flop(const std::string& path, const toml::node& node, Cell& cell) {
     cell.sequential = true;
 }
 
+// the condition that turns each three-state output off, one input pin inverted or not
+void read_three_state(const std::string& path, const toml::node& node, Cell& cell) {
+    const auto* table = node.as_table();
+    if (!table || table->empty()) {
+        throw Error(path, line_of(node), "cell " + cell.name + ": three_state must map an output to the condition that turns it off");
+    }
+    for (auto&& [key, value] : *table) {
+        const std::string pin(key.str());
+        const auto output = std::find_if(cell.outputs.begin(), cell.outputs.end(), [&](const Output& o) { return o.pin == pin; });
+        if (output == cell.outputs.end()) {
+            throw Error(path, line_of(value), "cell " + cell.name + ": three_state names " + pin + ", which is not an output");
+        }
+        const auto* text = value.as_string();
+        if (!text) throw Error(path, line_of(value), "cell " + cell.name + ": three_state of " + pin + " must be a string");
+        const Function condition = Function::parse(text->get(), path, line_of(value));
+        const std::set<std::string> pins = condition.pins();
+        if (pins.size() != 1 || std::find(cell.inputs.begin(), cell.inputs.end(), *pins.begin()) == cell.inputs.end()) {
+            throw Error(path, line_of(value), "cell " + cell.name + ": three_state of " + pin + " \"" + text->get() +
+                                                  "\" must be one input pin, inverted or not, which aslew char handles");
+        }
+        const std::string enable = *pins.begin();
+        const bool off_while_high = condition.evaluate({{enable, true}});
+        if (off_while_high == condition.evaluate({{enable, false}})) {
+            throw Error(path, line_of(value), "cell " + cell.name + ": three_state of " + pin + " \"" + text->get() +
+                                                  "\" does not depend on " + enable);
+        }
+        if (output->function.pins().count(enable)) {
+            throw Error(path, line_of(value), "cell " + cell.name + ": the function of " + pin + " uses its enable pin " + enable);
+        }
+        output->enable = enable;
+        output->enable_high = !off_while_high;
+    }
+    if (cell.outputs.size() != 1) {
+        throw Error(path, line_of(node), "cell " + cell.name + ": a three-state cell must have one output, which aslew char handles");
+    }
+}
+
+// supply ports, each at "vdd" or "0", exactly one at vdd
+void read_supplies(const std::string& path, const toml::node& node, Cell& cell) {
+    const auto* table = node.as_table();
+    if (!table || table->empty()) {
+        throw Error(path, line_of(node), "cell " + cell.name + ": supplies must map each supply port to \"vdd\" or \"0\"");
+    }
+    cell.supplies.clear();
+    int high = 0;
+    for (auto&& [key, value] : *table) {
+        const std::string port(key.str());
+        const auto* text = value.as_string();
+        if (!is_name(port) || !text || (text->get() != "vdd" && text->get() != "0")) {
+            throw Error(path, line_of(value), "cell " + cell.name + ": supply " + port + " must be \"vdd\" or \"0\"");
+        }
+        bool signal = std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end();
+        for (const Output& o : cell.outputs) signal = signal || o.pin == port;
+        if (signal) throw Error(path, line_of(value), "cell " + cell.name + ": " + port + " is both a signal and a supply");
+        cell.supplies.push_back({port, text->get() == "vdd"});
+        high += text->get() == "vdd";
+    }
+    if (high != 1) throw Error(path, line_of(node), "cell " + cell.name + ": exactly one supply must be at \"vdd\"");
+}
+
+Grid read_grid(const std::string& path, const toml::node& node, const std::string& name) {
+    const auto* table = node.as_table();
+    if (!table) throw Error(path, line_of(node), "[grids." + name + "] must be a table");
+    Table t(path, *table, "grids." + name);
+    Grid g;
+    g.slews_ns = t.axis("slew_ns", 0.001, 10.0);
+    g.loads_pf = t.axis("load_pf", 0.0001, 10.0);
+    g.settle_ns = t.number("settle_ns", 0.1, 100.0);
+    g.settle_ns_per_pf = t.number("settle_ns_per_pf", 0.0, 10000.0);
+    g.reference_slew_ns = t.number("reference_slew_ns", 0.001, 10.0);
+    g.reference_load_pf = t.number("reference_load_pf", 0.0001, 10.0);
+    g.window_steps = t.has("window_steps") ? t.number("window_steps", 10, 100000) : 0;
+    if (!on_axis(g.slews_ns, g.reference_slew_ns)) {
+        throw Error(path, line_of(t.get("reference_slew_ns")), "grids." + name + ".reference_slew_ns is not a point of its slew_ns");
+    }
+    if (!on_axis(g.loads_pf, g.reference_load_pf)) {
+        throw Error(path, line_of(t.get("reference_load_pf")), "grids." + name + ".reference_load_pf is not a point of its load_pf");
+    }
+    t.refuse_unknown();
+    return g;
+}
+
 Cell read_cell(const std::string& path, const toml::table& table) {
     Table t(path, table, "cell");
     Cell cell;
@@ -203,6 +286,20 @@ Cell read_cell(const std::string& path, const toml::table& table) {
         cell.outputs.push_back(std::move(output));
     }
     if (t.has("flop")) read_flop(path, t.get("flop"), cell);
+    if (t.has("three_state")) {
+        if (cell.sequential) throw Error(path, line_of(t.get("three_state")), "cell " + cell.name + ": a flop can't be three-state");
+        read_three_state(path, t.get("three_state"), cell);
+    }
+    if (t.has("supplies")) {
+        if (cell.sequential) {
+            throw Error(path, line_of(t.get("supplies")), "cell " + cell.name + ": a flop's supplies are VDD and VSS, which aslew char handles");
+        }
+        read_supplies(path, t.get("supplies"), cell);
+    }
+    if (t.has("grid")) {
+        cell.grid = t.text("grid");
+        if (!is_name(cell.grid)) throw Error(path, line_of(t.get("grid")), "cell " + cell.name + ": bad grid name \"" + cell.grid + "\"");
+    }
     t.refuse_unknown();
     return cell;
 }
@@ -253,6 +350,16 @@ Settings load_settings(const std::string& path) {
     s.constraints.push_out_pct = constraints.number("push_out_pct", 1.0, 100.0);
     constraints.refuse_unknown();
 
+    if (const toml::node* grids = root.get("grids")) {
+        const auto* table = grids->as_table();
+        if (!table) throw Error(path, line_of(*grids), "[grids] must hold tables of grids");
+        for (auto&& [key, node] : *table) {
+            const std::string name(key.str());
+            if (!is_name(name)) throw Error(path, line_of(node), "bad grid name \"" + name + "\"");
+            s.grids[name] = read_grid(path, node, name);
+        }
+    }
+
     const toml::node* cells = root.get("cell");
     if (!cells || !cells->as_array()) throw Error(path, 0, "no [[cell]] entries");
     std::set<std::string> names;
@@ -261,11 +368,15 @@ Settings load_settings(const std::string& path) {
         if (!table) throw Error(path, line_of(node), "[[cell]] must be a table");
         Cell cell = read_cell(path, *table);
         if (!names.insert(cell.name).second) throw Error(path, cell.line, "cell " + cell.name + " is listed twice");
+        if (!cell.grid.empty() && !s.grids.count(cell.grid)) {
+            throw Error(path, line_of(*table->get("grid")), "cell " + cell.name + ": no [grids." + cell.grid + "]");
+        }
         s.cells.push_back(std::move(cell));
     }
     for (auto&& [key, node] : root) {
         const std::string name(key.str());
-        if (name != "thresholds" && name != "grid" && name != "reference" && name != "constraints" && name != "cell") {
+        if (name != "thresholds" && name != "grid" && name != "reference" && name != "constraints" && name != "grids" &&
+            name != "cell") {
             throw Error(path, line_of(node), "unknown table [" + name + "]");
         }
     }
@@ -312,6 +423,38 @@ Corner load_corner(const std::string& path, const std::string& name) {
         }
     }
     throw Error(path, 0, "no [[corner]] named " + name + " with a process, in it or the files that it includes");
+}
+
+bool Cell::three_state() const {
+    for (const Output& o : outputs) if (!o.enable.empty()) return true;
+    return false;
+}
+
+Settings on_grid(const Settings& settings, const std::string& grid) {
+    if (grid.empty()) return settings;
+    const auto found = settings.grids.find(grid);
+    if (found == settings.grids.end()) throw Error(settings.path, 0, "no [grids." + grid + "]");
+    const Grid& g = found->second;
+    Settings s = settings;
+    s.slews_ns = g.slews_ns;
+    s.loads_pf = g.loads_pf;
+    s.settle_ns = g.settle_ns;
+    s.settle_ns_per_pf = g.settle_ns_per_pf;
+    s.reference_slew_ns = g.reference_slew_ns;
+    s.reference_load_pf = g.reference_load_pf;
+    s.window_steps = g.window_steps;
+    return s;
+}
+
+std::string source_of(const std::string& port) {
+    std::string name = "v";
+    for (char c : port) name += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return name;
+}
+
+std::string supply_source(const std::vector<Supply>& supplies) {
+    for (const Supply& supply : supplies) if (supply.high) return source_of(supply.port);
+    throw Error("", 0, "no supply is held at the corner's voltage");
 }
 
 std::string model_section(const Corner& corner) {

@@ -2,6 +2,7 @@
 
 #include "char/function.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -10,6 +11,14 @@ namespace aslew::chr {
 struct Output {
     std::string pin;
     Function function;
+    std::string enable{};     // the pin that turns a three-state output on and off, or empty
+    bool enable_high = true;  // the output is driven while the enable pin is high
+};
+
+// a supply port, held at the corner's supply or at 0
+struct Supply {
+    std::string port;
+    bool high = false;
 };
 
 // an edge-triggered flip-flop whose outputs are IQ or IQN, with an optional asynchronous clear
@@ -28,7 +37,22 @@ struct Cell {
     std::vector<Output> outputs;
     bool sequential = false;
     Flop flop;
+    std::vector<Supply> supplies = {{"VDD", true}, {"VSS", false}};
+    std::string grid;  // a table of [grids], or empty for [grid] and [reference]
     int line = 0;
+
+    bool three_state() const;
+};
+
+// a cell's own input transitions and loads, with the settling time of its edges and its reference point
+struct Grid {
+    std::vector<double> slews_ns;
+    std::vector<double> loads_pf;
+    double settle_ns = 0;
+    double settle_ns_per_pf = 0;
+    double reference_slew_ns = 0;
+    double reference_load_pf = 0;
+    double window_steps = 0;  // the least number of time steps in each edge's window, or 0
 };
 
 // setup, hold, recovery, removal and pulse widths, each searched by bisection
@@ -52,7 +76,11 @@ struct Settings {
     double settle_ns = 0;
     double settle_ns_per_pf = 0;
     double settled_pct = 0;
+    // With window_steps, the largest time step is each edge's window over it, and not less than
+    // 5 ps. Without it, the largest step is 5 ps, which a large load's long window does not need.
+    double window_steps = 0;
     Constraints constraints;
+    std::map<std::string, Grid> grids;
     std::vector<Cell> cells;
 };
 
@@ -64,6 +92,15 @@ struct Corner {
 };
 
 Settings load_settings(const std::string& path);
+
+// the settings with a table of [grids] in place of [grid] and [reference]; an empty name keeps them
+Settings on_grid(const Settings& settings, const std::string& grid);
+
+// the ngspice source of the supply held at the corner's voltage
+std::string supply_source(const std::vector<Supply>& supplies);
+
+// the ngspice source of a supply port
+std::string source_of(const std::string& port);
 
 // the [[corner]] of that name with a process, in signoff's configuration or a file that it includes
 Corner load_corner(const std::string& path, const std::string& name);

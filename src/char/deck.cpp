@@ -22,7 +22,9 @@ std::string lower(std::string text) {
     return text;
 }
 
-std::string header(const std::string& title, const Corner& corner, const std::string& netlist) {
+}
+
+std::string deck_header(const std::string& title, const Corner& corner, const std::string& netlist, const std::vector<Supply>& supplies) {
     const char* root = std::getenv("PDK_ROOT");
     if (!root || !*root) throw Error("", 0, "$PDK_ROOT is not set");
     std::ostringstream out;
@@ -30,10 +32,11 @@ std::string header(const std::string& title, const Corner& corner, const std::st
     out << ".lib \"" << root << "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib\" " << model_section(corner) << "\n";
     out << ".include \"" << netlist << "\"\n";
     out << ".temp " << significant(corner.temp, 9) << "\n";
-    out << "vvdd VDD 0 " << significant(corner.vdd, 9) << "\n";
-    out << "vvss VSS 0 0\n";
+    out << supply_sources(corner, supplies);
     return out.str();
 }
+
+namespace {
 
 std::string instance(const std::string& cell, const std::vector<std::string>& ports) {
     std::string line = "xcell";
@@ -44,7 +47,10 @@ std::string instance(const std::string& cell, const std::vector<std::string>& po
 // the signal ports a deck drives or loads
 void check_ports(const Transient& t) {
     auto has = [&](const std::string& p) { return std::find(t.ports.begin(), t.ports.end(), p) != t.ports.end(); };
-    for (const std::string& p : {std::string("VDD"), std::string("VSS"), t.arc.input, t.arc.output}) {
+    for (const Supply& supply : t.supplies) {
+        if (!has(supply.port)) throw Error(t.netlist, 0, "subckt " + t.cell + " has no port " + supply.port);
+    }
+    for (const std::string& p : {t.arc.input, t.arc.output}) {
         if (!has(p)) throw Error(t.netlist, 0, "subckt " + t.cell + " has no port " + p);
     }
     for (const auto& [pin, level] : t.arc.side) {
@@ -113,6 +119,14 @@ std::map<std::pair<int, std::string>, double> read_values(const std::string& log
         }
     }
     return values;
+}
+
+std::string supply_sources(const Corner& corner, const std::vector<Supply>& supplies) {
+    std::string text;
+    for (const Supply& supply : supplies) {
+        text += source_of(supply.port) + " " + supply.port + " 0 " + (supply.high ? significant(corner.vdd, 9) : "0") + "\n";
+    }
+    return text;
 }
 
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell) {
@@ -196,7 +210,7 @@ std::string transient_deck(const Settings& settings, const Corner& corner, const
     };
 
     std::ostringstream deck;
-    deck << header(transient.title, corner, transient.netlist);
+    deck << deck_header(transient.title, corner, transient.netlist, transient.supplies);
     deck << "vin " << in << " 0 pulse(" << pulse(t.windows_ns.front()) << ")\n";
     for (const auto& [pin, level] : transient.arc.side) {
         deck << "vside_" << pin << " " << pin << " 0 " << (level ? significant(vdd, 9) : "0") << "\n";
@@ -214,7 +228,8 @@ std::string transient_deck(const Settings& settings, const Corner& corner, const
         deck << "alter cload " << significant(transient.loads_pf[k] * 1e-12, 9) << "\n";
         deck << "alter @vin[pulse] = [ " << pulse(window) << " ]\n";
         // the largest step is bounded, or fast edges get too few points for 2 ps
-        deck << "tran " << ns(t.step_ns) << " " << ns(end) << " 0 " << ns(std::max(t.step_ns, 0.005)) << "\n";
+        const double largest = std::max({t.step_ns, 0.005, settings.window_steps > 0 ? window / settings.window_steps : 0.0});
+        deck << "tran " << ns(t.step_ns) << " " << ns(end) << " 0 " << ns(largest) << "\n";
         const double starts[2] = {t1, t2};
         const double stops[2] = {t2, end};
         const std::string edges[2] = {first, second};
@@ -228,7 +243,7 @@ std::string transient_deck(const Settings& settings, const Corner& corner, const
             deck << "meas tran slew" << n << " trig v(" << out << ") val=" << significant(rising ? low : high, 9) << td << " "
                  << edges[e] << "=1 targ v(" << out << ") val=" << significant(rising ? high : low, 9) << td << " " << edges[e]
                  << "=1\n";
-            deck << "meas tran supply" << n << " integ i(vvdd) from=" << ns(starts[e]) << " to=" << ns(stops[e]) << "\n";
+            deck << "meas tran supply" << n << " integ i(" << supply_source(transient.supplies) << ") from=" << ns(starts[e]) << " to=" << ns(stops[e]) << "\n";
             deck << "meas tran input" << n << " integ i(vin) from=" << ns(starts[e]) << " to=" << ns(stops[e]) << "\n";
             deck << "meas tran final" << n << " find v(" << out << ") at=" << ns(stops[e] - 0.001) << "\n";
             for (const char* name : {"delay", "slew", "supply", "input", "final"}) {
@@ -306,9 +321,10 @@ Point worst_of(const std::vector<Point>& states) {
 }
 
 std::string leakage_deck(const Corner& corner, const std::string& netlist, const std::vector<std::string>& ports,
-                         const std::string& cell, const std::vector<std::map<std::string, bool>>& states) {
+                         const std::vector<Supply>& supplies, const std::string& cell,
+                         const std::vector<std::map<std::string, bool>>& states) {
     std::ostringstream deck;
-    deck << header("aslew char: leakage of " + cell + " at " + corner.name, corner, netlist);
+    deck << deck_header("aslew char: leakage of " + cell + " at " + corner.name, corner, netlist, supplies);
     if (!states.empty()) {
         for (const auto& [pin, level] : states.front()) {
             if (std::find(ports.begin(), ports.end(), pin) == ports.end()) {
@@ -323,7 +339,7 @@ std::string leakage_deck(const Corner& corner, const std::string& netlist, const
         for (const auto& [pin, level] : states[k]) {
             deck << "alter vpin_" << pin << " " << (level ? significant(corner.vdd, 9) : "0") << "\n";
         }
-        deck << "op\nlet current = vvdd#branch\necho \"aslew " << k << " current $&current\"\n";
+        deck << "op\nlet current = " << supply_source(supplies) << "#branch\necho \"aslew " << k << " current $&current\"\n";
     }
     deck << ".endc\n.end\n";
     return deck.str();

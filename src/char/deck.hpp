@@ -45,6 +45,7 @@ struct Transient {
     std::string title;
     std::string netlist;
     std::vector<std::string> ports;
+    std::vector<Supply> supplies = {{"VDD", true}, {"VSS", false}};
     std::string cell;
     Arc arc;
     double slew_ns = 0;
@@ -67,9 +68,10 @@ std::vector<Point> parse_transient(const std::string& log, const std::string& lo
                                    const Corner& corner, const Transient& transient);
 
 std::string leakage_deck(const Corner& corner, const std::string& netlist, const std::vector<std::string>& ports,
-                         const std::string& cell, const std::vector<std::map<std::string, bool>>& states);
+                         const std::vector<Supply>& supplies, const std::string& cell,
+                         const std::vector<std::map<std::string, bool>>& states);
 
-// the power drawn from VDD in each state, pW
+// the power drawn from the supply at the corner's voltage in each state, pW
 std::vector<double> parse_leakage(const std::string& log, const std::string& log_name, const Corner& corner, size_t states);
 
 // one "aslew INDEX NAME VALUE" line per value and point; a line that reports an error or a failed
@@ -77,6 +79,12 @@ std::vector<double> parse_leakage(const std::string& log, const std::string& log
 std::map<std::pair<int, std::string>, double> read_values(const std::string& log, const std::string& log_name,
                                                           const std::set<std::string>& names, int count,
                                                           const std::set<std::string>& optional = {});
+
+// the title, the kit's models, the netlist, the temperature and the supplies
+std::string deck_header(const std::string& title, const Corner& corner, const std::string& netlist, const std::vector<Supply>& supplies);
+
+// one voltage source for each supply port
+std::string supply_sources(const Corner& corner, const std::vector<Supply>& supplies);
 
 // the .spiceinit that each run folder holds
 std::string spiceinit();

@@ -58,6 +58,17 @@ size_t index_of(const std::vector<double>& axis, double value) {
     throw Error("", 0, "the reference point " + significant(value, 6) + " is not on the grid");
 }
 
+std::string template_name(const std::string& grid, const std::string& kind) { return grid.empty() ? kind : grid + "_" + kind; }
+
+// cells whose supplies are other than VDD and VSS name them as pg_pin groups
+bool own_supplies(const CellModel& cell) {
+    if (cell.supplies.size() != 2) return !cell.supplies.empty();
+    for (const Supply& supply : cell.supplies) {
+        if (supply.port != (supply.high ? "VDD" : "VSS")) return true;
+    }
+    return false;
+}
+
 double mean(const std::vector<double>& values) {
     if (values.empty()) throw Error("", 0, "no values to average");
     double sum = 0;
@@ -82,7 +93,20 @@ std::string liberty(const Library& library) {
     out << "   its own load and an equal share of the rest. Input pins hold the edges that switch no output, and a\n";
     out << "   flop's clock and clear pins also hold the share of a switching edge that the same edge draws when\n";
     out << "   it switches nothing.\n";
-    out << "   Pin capacitance is the charge drawn from the input over one swing, divided by the supply. */\n";
+    out << "   Pin capacitance is the charge drawn from the input over one swing, divided by the supply.";
+    bool three_state = false;
+    for (const CellModel& cell : library.cells) {
+        for (const PinModel& pin : cell.pins) three_state = three_state || !pin.three_state.empty();
+    }
+    if (three_state) {
+        out << "\n   A three-state output's enable delay runs from its enable pin to the output, which starts at the other rail.\n";
+        out << "   Its disable delay runs from " << significant(s.delay_threshold, 6)
+            << " % of the enable pin until the current that the output delivers into a source holding\n";
+        out << "   it a tenth of the supply inside its rail has fallen to a tenth, at every load, and its transition is the time\n";
+        out << "   in which that current falls from nine tenths to a tenth. The energy of a cell with pg_pin groups is drawn\n";
+        out << "   from its primary power pin, and its output's capacitance is taken while the output is off.";
+    }
+    out << " */\n";
     out << "library (" << library.name << ") {\n";
     out << "  delay_model : table_lookup;\n";
     out << "  capacitive_load_unit (1,pf);\n";
@@ -112,15 +136,32 @@ std::string liberty(const Library& library) {
     out << "  operating_conditions (" << c.name << ") {\n";
     out << "    process : 1;\n    temperature : " << significant(c.temp, 6) << ";\n    voltage : " << significant(c.vdd, 6) << ";\n  }\n";
     out << "  default_operating_conditions : " << c.name << ";\n";
-    out << "  lu_table_template (delay_template) {\n";
-    out << "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n";
-    out << "    index_1 (\"" << axis(s.slews_ns) << "\");\n    index_2 (\"" << axis(s.loads_pf) << "\");\n  }\n";
-    out << "  power_lut_template (input_energy_template) {\n";
-    out << "    variable_1 : input_transition_time;\n";
-    out << "    index_1 (\"" << axis(s.slews_ns) << "\");\n  }\n";
-    out << "  power_lut_template (energy_template) {\n";
-    out << "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n";
-    out << "    index_1 (\"" << axis(s.slews_ns) << "\");\n    index_2 (\"" << axis(s.loads_pf) << "\");\n  }\n";
+    std::vector<std::string> voltages;
+    for (const CellModel& cell : library.cells) {
+        if (!own_supplies(cell)) continue;
+        for (const Supply& supply : cell.supplies) {
+            if (std::find(voltages.begin(), voltages.end(), supply.port) != voltages.end()) continue;
+            voltages.push_back(supply.port);
+            out << "  voltage_map (" << supply.port << ", " << (supply.high ? significant(c.vdd, 6) : "0") << ");\n";
+        }
+    }
+    std::vector<std::string> grids = {""};
+    for (const CellModel& cell : library.cells) {
+        if (std::find(grids.begin(), grids.end(), cell.grid) == grids.end()) grids.push_back(cell.grid);
+    }
+    auto templates = [&](const std::string& grid) {
+        const Settings g = on_grid(s, grid);
+        out << "  lu_table_template (" << template_name(grid, "delay_template") << ") {\n";
+        out << "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n";
+        out << "    index_1 (\"" << axis(g.slews_ns) << "\");\n    index_2 (\"" << axis(g.loads_pf) << "\");\n  }\n";
+        out << "  power_lut_template (" << template_name(grid, "input_energy_template") << ") {\n";
+        out << "    variable_1 : input_transition_time;\n";
+        out << "    index_1 (\"" << axis(g.slews_ns) << "\");\n  }\n";
+        out << "  power_lut_template (" << template_name(grid, "energy_template") << ") {\n";
+        out << "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n";
+        out << "    index_1 (\"" << axis(g.slews_ns) << "\");\n    index_2 (\"" << axis(g.loads_pf) << "\");\n  }\n";
+    };
+    templates("");
 
     bool sequential = false;
     for (const CellModel& cell : library.cells) sequential = sequential || cell.sequential;
@@ -133,8 +174,19 @@ std::string liberty(const Library& library) {
         out << "    variable_1 : constrained_pin_transition;\n";
         out << "    index_1 (\"" << axis(s.constraints.slews_ns) << "\");\n  }\n";
     }
+    for (size_t k = 1; k < grids.size(); ++k) templates(grids[k]);
 
     for (const CellModel& cell : library.cells) {
+        const Settings g = on_grid(s, cell.grid);
+        const std::string delay_template = template_name(cell.grid, "delay_template");
+        const std::string energy_template = template_name(cell.grid, "energy_template");
+        const std::string input_energy_template = template_name(cell.grid, "input_energy_template");
+        const bool supplies = own_supplies(cell);
+        std::string power_pin, ground_pin;
+        for (const Supply& supply : cell.supplies) {
+            if (supply.high && power_pin.empty()) power_pin = supply.port;
+            if (!supply.high && ground_pin.empty()) ground_pin = supply.port;
+        }
         out << "  cell (" << cell.name << ") {\n";
         out << "    area : " << significant(cell.area, 6) << ";\n";
         std::vector<double> powers;
@@ -158,16 +210,24 @@ std::string liberty(const Library& library) {
             }
             out << "    }\n";
         }
+        if (supplies) {
+            for (const Supply& supply : cell.supplies) {
+                const bool primary = supply.port == (supply.high ? power_pin : ground_pin);
+                out << "    pg_pin (" << supply.port << ") {\n      voltage_name : " << supply.port << ";\n      pg_type : "
+                    << (supply.high ? "primary_power" : primary ? "primary_ground" : "backup_ground") << ";\n    }\n";
+            }
+        }
         for (const PinModel& pin : cell.pins) {
             out << "    pin (" << pin.name << ") {\n";
             if (pin.input) {
                 out << "      direction : \"input\";\n";
+                if (supplies) out << "      related_power_pin : " << power_pin << ";\n      related_ground_pin : " << ground_pin << ";\n";
                 if (cell.sequential && pin.name == cell.flop.clock) out << "      clock : true;\n";
                 if (cell.sequential && pin.name == cell.flop.next_state) out << "      nextstate_type : \"data\";\n";
                 out << "      capacitance : " << significant((pin.rise_capacitance + pin.fall_capacitance) / 2, 6) << ";\n";
                 out << "      rise_capacitance : " << significant(pin.rise_capacitance, 6) << ";\n";
                 out << "      fall_capacitance : " << significant(pin.fall_capacitance, 6) << ";\n";
-                out << "      max_transition : " << significant(s.slews_ns.back(), 6) << ";\n";
+                out << "      max_transition : " << significant(g.slews_ns.back(), 6) << ";\n";
                 for (const ConstraintTables& c : cell.constraints) {
                     if (c.pin != pin.name) continue;
                     const bool width = c.type == "min_pulse_width";
@@ -182,16 +242,23 @@ std::string liberty(const Library& library) {
                 for (const InputPower& p : pin.power) {
                     out << "      internal_power () {\n";
                     if (!p.when.empty()) out << "        when : \"" << p.when << "\";\n";
-                    row_table(out, "rise_power", "input_energy_template", p.rise, "        ");
-                    row_table(out, "fall_power", "input_energy_template", p.fall, "        ");
+                    if (!p.rise.empty()) row_table(out, "rise_power", input_energy_template, p.rise, "        ");
+                    if (!p.fall.empty()) row_table(out, "fall_power", input_energy_template, p.fall, "        ");
                     out << "      }\n";
                 }
                 out << "    }\n";
                 continue;
             }
             out << "      direction : \"output\";\n";
+            if (supplies) out << "      related_power_pin : " << power_pin << ";\n      related_ground_pin : " << ground_pin << ";\n";
             out << "      function : \"" << pin.function << "\";\n";
-            out << "      max_capacitance : " << significant(s.loads_pf.back(), 6) << ";\n";
+            if (!pin.three_state.empty()) {
+                out << "      three_state : \"" << pin.three_state << "\";\n";
+                out << "      capacitance : " << significant((pin.rise_capacitance + pin.fall_capacitance) / 2, 6) << ";\n";
+                out << "      rise_capacitance : " << significant(pin.rise_capacitance, 6) << ";\n";
+                out << "      fall_capacitance : " << significant(pin.fall_capacitance, 6) << ";\n";
+            }
+            out << "      max_capacitance : " << significant(g.loads_pf.back(), 6) << ";\n";
             for (const ArcTables& arc : cell.arcs) {
                 if (arc.output != pin.name) continue;
                 out << "      timing () {\n";
@@ -199,22 +266,18 @@ std::string liberty(const Library& library) {
                 out << "        timing_sense : "
                     << (!arc.sense.empty() ? arc.sense : arc.positive ? "positive_unate" : "negative_unate") << ";\n";
                 out << "        timing_type : " << arc.type << ";\n";
-                if (!arc.cell_rise.empty()) {
-                    table(out, "cell_rise", "delay_template", arc.cell_rise, "        ");
-                    table(out, "rise_transition", "delay_template", arc.rise_transition, "        ");
-                }
-                if (!arc.cell_fall.empty()) {
-                    table(out, "cell_fall", "delay_template", arc.cell_fall, "        ");
-                    table(out, "fall_transition", "delay_template", arc.fall_transition, "        ");
-                }
+                if (!arc.cell_rise.empty()) table(out, "cell_rise", delay_template, arc.cell_rise, "        ");
+                if (!arc.rise_transition.empty()) table(out, "rise_transition", delay_template, arc.rise_transition, "        ");
+                if (!arc.cell_fall.empty()) table(out, "cell_fall", delay_template, arc.cell_fall, "        ");
+                if (!arc.fall_transition.empty()) table(out, "fall_transition", delay_template, arc.fall_transition, "        ");
                 out << "      }\n";
             }
             for (const ArcTables& arc : cell.arcs) {
-                if (arc.output != pin.name) continue;
+                if (arc.output != pin.name || (arc.rise_power.empty() && arc.fall_power.empty())) continue;
                 out << "      internal_power () {\n";
                 out << "        related_pin : \"" << arc.input << "\";\n";
-                if (!arc.rise_power.empty()) table(out, "rise_power", "energy_template", arc.rise_power, "        ");
-                if (!arc.fall_power.empty()) table(out, "fall_power", "energy_template", arc.fall_power, "        ");
+                if (!arc.rise_power.empty()) table(out, "rise_power", energy_template, arc.rise_power, "        ");
+                if (!arc.fall_power.empty()) table(out, "fall_power", energy_template, arc.fall_power, "        ");
                 out << "      }\n";
             }
             out << "    }\n";

@@ -43,6 +43,9 @@ struct PinModel {
     double rise_capacitance = 0;
     double fall_capacitance = 0;
     std::vector<InputPower> power;  // inputs only
+    std::string three_state{};      // Liberty's condition that turns the output off, or empty
+    std::string enable{};           // the pin of that condition
+    bool enable_high = true;        // the output is driven while that pin is high
 };
 
 struct Leakage {
@@ -53,8 +56,10 @@ struct Leakage {
 struct CellModel {
     std::string name;
     std::string kind;
+    std::string grid;  // a table of [grids], or empty
     double area = 0;
     std::vector<std::string> ports;  // signal ports in the netlist's order
+    std::vector<Supply> supplies = {{"VDD", true}, {"VSS", false}};  // in the netlist's order
     std::vector<PinModel> pins;
     std::vector<ArcTables> arcs;
     std::vector<ConstraintTables> constraints;

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
+#include <set>
 #include <sstream>
 
 namespace aslew::chr {
@@ -16,6 +17,22 @@ namespace {
 std::string seconds(double ns) { return significant(ns * 1e-9, 9); }
 
 double ramp_ns(double slew_ns, double slew_lower, double slew_upper) { return slew_ns * 100.0 / (slew_upper - slew_lower); }
+
+// the conductance of a pull, siemens, and the time it takes to let go, ns
+constexpr double pull_siemens = 0.01;
+constexpr double pull_release_ns = 0.05;
+
+// the conductances toward 0 and toward the supply that one scenario gives a pulled pin
+std::pair<std::string, std::string> pull_waves(const Scenario& s, const std::string& pin) {
+    const std::string off = "0 0 1000 0";
+    for (const Pull& p : s.pulls) {
+        if (p.pin != pin) continue;
+        const std::string g = significant(pull_siemens, 9);
+        const std::string on = "0 " + g + " " + seconds(p.release_ns) + " " + g + " " + seconds(p.release_ns + pull_release_ns) + " 0 1000 0";
+        return p.high ? std::make_pair(off, on) : std::make_pair(on, off);
+    }
+    return {off, off};
+}
 
 }
 
@@ -58,8 +75,8 @@ std::string pwl(const Wave& wave, double vdd, double slew_lower, double slew_upp
 }
 
 std::string scenario_deck(const Settings& settings, const Corner& corner, const std::string& netlist,
-                          const std::vector<std::string>& ports, const std::string& cell, const std::string& title,
-                          const std::vector<Scenario>& scenarios) {
+                          const std::vector<std::string>& ports, const std::vector<Supply>& supplies, const std::string& cell,
+                          const std::string& title, const std::vector<Scenario>& scenarios) {
     if (scenarios.empty()) throw Error("", 0, "no scenarios for " + title);
     const char* root = std::getenv("PDK_ROOT");
     if (!root || !*root) throw Error("", 0, "$PDK_ROOT is not set");
@@ -88,12 +105,28 @@ std::string scenario_deck(const Settings& settings, const Corner& corner, const 
     deck << ".lib \"" << root << "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib\" " << model_section(corner) << "\n";
     deck << ".include \"" << netlist << "\"\n";
     deck << ".temp " << significant(corner.temp, 9) << "\n";
-    deck << "vvdd VDD 0 " << significant(vdd, 9) << "\n";
-    deck << "vvss VSS 0 0\n";
+    for (const Supply& supply : supplies) {
+        if (!has(supply.port)) throw Error(netlist, 0, "subckt " + cell + " has no port " + supply.port);
+    }
+    deck << supply_sources(corner, supplies);
     for (const Wave& w : first.waves) {
         if (!has(w.pin)) throw Error(netlist, 0, "subckt " + cell + " has no port " + w.pin);
         deck << "vpin_" << w.pin << " " << w.pin << " 0 pwl(" << pwl(w, vdd, settings.slew_lower, settings.slew_upper)
              << ")\n";
+    }
+    std::set<std::string> pulled;
+    for (const Scenario& s : scenarios) {
+        for (const Pull& p : s.pulls) {
+            if (!has(p.pin)) throw Error(netlist, 0, "subckt " + cell + " has no port " + p.pin);
+            pulled.insert(p.pin);
+        }
+    }
+    for (const std::string& pin : pulled) {
+        const auto [low_wave, high_wave] = pull_waves(first, pin);
+        deck << "vpull0_" << pin << " pull0_" << pin << " 0 pwl(" << low_wave << ")\n";
+        deck << "vpull1_" << pin << " pull1_" << pin << " 0 pwl(" << high_wave << ")\n";
+        deck << "bpull_" << pin << " " << pin << " 0 i=v(pull0_" << pin << ")*v(" << pin << ")+v(pull1_" << pin << ")*(v(" << pin
+             << ")-" << significant(vdd, 9) << ")\n";
     }
     deck << "xcell";
     for (const std::string& p : ports) deck << " " << p;
@@ -107,6 +140,11 @@ std::string scenario_deck(const Settings& settings, const Corner& corner, const 
         const Scenario& s = scenarios[k];
         for (const Wave& w : s.waves) {
             deck << "alter @vpin_" << w.pin << "[pwl] = [ " << pwl(w, vdd, settings.slew_lower, settings.slew_upper) << " ]\n";
+        }
+        for (const std::string& pin : pulled) {
+            const auto [low_wave, high_wave] = pull_waves(s, pin);
+            deck << "alter @vpull0_" << pin << "[pwl] = [ " << low_wave << " ]\n";
+            deck << "alter @vpull1_" << pin << "[pwl] = [ " << high_wave << " ]\n";
         }
         deck << "alter cload " << significant(s.load_pf * 1e-12, 9) << "\n";
         for (const std::string& pin : s.also_loaded) deck << "alter cload_" << pin << " " << significant(s.load_pf * 1e-12, 9) << "\n";

@@ -28,6 +28,13 @@ struct Integral {
     bool average = false;
 };
 
+// a conductance that holds a pin at a rail from the start until release_ns, then lets go
+struct Pull {
+    std::string pin;
+    bool high = false;
+    double release_ns = 0;
+};
+
 // one transient of a cell: every input's waveform, one loaded output and what to measure
 struct Scenario {
     std::vector<Wave> waves;
@@ -40,6 +47,7 @@ struct Scenario {
     double stop_ns = 0;
     double max_step_ns = 0.005;  // ngspice's largest time step
     std::vector<Integral> integrals;
+    std::vector<Pull> pulls;
 };
 
 struct Observation {
@@ -56,8 +64,8 @@ std::string pwl(const Wave& wave, double vdd, double slew_lower, double slew_upp
 
 // a deck that runs the scenarios one after another; all load the same output
 std::string scenario_deck(const Settings& settings, const Corner& corner, const std::string& netlist,
-                          const std::vector<std::string>& ports, const std::string& cell, const std::string& title,
-                          const std::vector<Scenario>& scenarios);
+                          const std::vector<std::string>& ports, const std::vector<Supply>& supplies, const std::string& cell,
+                          const std::string& title, const std::vector<Scenario>& scenarios);
 
 // the crossing and transition may fail to measure, which means the output did not cross;
 // any other failure is an Error naming the log

@@ -321,103 +321,167 @@ Scenario quiet_scenario(const FlopPins& pins, const Settings& s, const std::vect
     return sc;
 }
 
-void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell, const std::string& netlist,
-                       const std::vector<std::string>& ports, const std::string& runs, int jobs, CellModel& model) {
-    const FlopPins pins = flop_pins(cell);
-    const Flop& f = cell.flop;
-    const bool has_clear = !f.clear.empty();
-    const double vdd = corner.vdd;
-    const double reference = s.reference_slew_ns;
-    const size_t slews = s.slews_ns.size(), loads = s.loads_pf.size();
+namespace {
+
+using Levels = std::map<std::string, bool>;
+
+// what every step of one flop's characterisation shares
+struct FlopRun {
+    const Settings& settings;
+    const Corner& corner;
+    const Cell& cell;
+    const std::string& netlist;
+    const std::vector<std::string>& ports;
+    const std::string& runs;
+    int jobs;
+    FlopPins pins;
+    std::vector<std::string> inputs;  // data, clock and clear
+    bool has_clear = false;
 
     std::vector<Job> work;
-    auto deck = [&](const std::string& folder, const std::string& title, const std::vector<Scenario>& scenarios) {
-        work.push_back({runs + "/" + folder, scenario_deck(s, corner, netlist, ports, cell.name, title, scenarios)});
+
+    size_t deck(const std::string& folder, const std::string& title, const std::vector<Scenario>& scenarios) {
+        work.push_back({runs + "/" + folder, scenario_deck(settings, corner, netlist, ports, cell.supplies, cell.name, title, scenarios)});
         return work.size() - 1;
-    };
-
-    // clock and clear arcs: one deck per output, input transition and edge, stepping through the loads
-    struct ArcDeck {
-        size_t job;
-        size_t output;  // into cell.outputs
-        bool clear;
-        size_t slew;
-        bool rises;     // the output's edge
-        std::vector<double> windows_ns;
-        std::vector<Scenario> scenarios;
-    };
-    std::vector<ArcDeck> arc_decks;
-    // a clear acts fastest with some levels of the clock and data, so its tables take the slowest
-    std::vector<Side> clear_sides(cell.outputs.size(), Side{pins.idle, true});
-    if (has_clear) {
-        std::vector<Job> probes;
-        std::vector<std::vector<Scenario>> probe_scenarios;
-        const std::vector<Side> sides = {{false, false}, {false, true}, {true, false}, {true, true}};
-        for (const Output& output : cell.outputs) {
-            std::vector<Scenario> scenarios;
-            for (const Side& side : sides) {
-                scenarios.push_back(arc_scenario(pins, s, output, other_outputs(cell, output), true, false, reference, s.reference_load_pf, side));
-            }
-            probes.push_back({runs + "/arcs/" + output.pin + "_from_" + f.clear + "_sides",
-                              scenario_deck(s, corner, netlist, ports, cell.name,
-                                            "aslew char: " + cell.name + " " + output.pin + " from " + f.clear + " in each side state",
-                                            scenarios)});
-            probe_scenarios.push_back(scenarios);
-        }
-        const std::vector<Outcome> results = run_all(probes, jobs);
-        for (size_t o = 0; o < cell.outputs.size(); ++o) {
-            const auto observed = parse_scenarios(results[o].log, results[o].log_path, probe_scenarios[o]);
-            std::vector<double> delays;
-            for (const Observation& ob : observed) {
-                if (!ob.crossed) throw Error(results[o].log_path, 0, "the clear does not switch " + cell.outputs[o].pin);
-                delays.push_back(ob.cross_ns - arc_edge);
-            }
-            clear_sides[o] = sides[slowest(delays)];
-        }
     }
+};
 
+// clock and clear arcs: one deck per output, input transition and edge, stepping through the loads
+struct ArcDeck {
+    size_t job;
+    size_t output;  // into cell.outputs
+    bool clear;
+    size_t slew;
+    bool rises;     // the output's edge
+    std::vector<double> windows_ns;
+    std::vector<Scenario> scenarios;
+};
+
+struct CapacitancePlan {
+    std::map<std::string, size_t> job;
+    std::map<std::string, std::vector<Scenario>> scenarios;
+};
+
+// an input state with the stored bit
+struct State {
+    Levels levels;
+    bool stored;
+};
+
+struct LeakagePlan {
+    std::vector<State> states;
+    std::vector<Scenario> scenarios;
+    size_t job = 0;
+};
+
+// input edges that move no output, from every state
+struct QuietDeck {
+    std::string pin;
+    bool rising;
+    Levels others;
+    bool stored;
+    size_t job;
+    std::vector<Scenario> scenarios;
+};
+
+// the energy of each quiet edge over the input transitions: pin, rising, others, stored
+using QuietEnergy = std::map<std::tuple<std::string, bool, Levels, bool>, std::vector<double>>;
+
+// one constraint's search
+struct Running {
+    ProbeCase c;
+    Search search;
+    size_t row, column;
+    double reference_delay = 0;
+    bool first = true;
+};
+
+// a clear acts fastest with some levels of the clock and data, so its tables take the slowest
+std::vector<Side> slowest_clear_sides(const FlopRun& run) {
+    const Settings& s = run.settings;
+    const Cell& cell = run.cell;
+    const Flop& f = cell.flop;
+    std::vector<Side> clear_sides(cell.outputs.size(), Side{run.pins.idle, true});
+    if (!run.has_clear) return clear_sides;
+    std::vector<Job> probes;
+    std::vector<std::vector<Scenario>> probe_scenarios;
+    const std::vector<Side> sides = {{false, false}, {false, true}, {true, false}, {true, true}};
+    for (const Output& output : cell.outputs) {
+        std::vector<Scenario> scenarios;
+        for (const Side& side : sides) {
+            scenarios.push_back(
+                arc_scenario(run.pins, s, output, other_outputs(cell, output), true, false, s.reference_slew_ns, s.reference_load_pf, side));
+        }
+        probes.push_back({run.runs + "/arcs/" + output.pin + "_from_" + f.clear + "_sides",
+                          scenario_deck(s, run.corner, run.netlist, run.ports, cell.supplies, cell.name,
+                                        "aslew char: " + cell.name + " " + output.pin + " from " + f.clear + " in each side state",
+                                        scenarios)});
+        probe_scenarios.push_back(scenarios);
+    }
+    const std::vector<Outcome> results = run_all(probes, run.jobs);
+    for (size_t o = 0; o < cell.outputs.size(); ++o) {
+        const auto observed = parse_scenarios(results[o].log, results[o].log_path, probe_scenarios[o]);
+        std::vector<double> delays;
+        for (const Observation& ob : observed) {
+            if (!ob.crossed) throw Error(results[o].log_path, 0, "the clear does not switch " + cell.outputs[o].pin);
+            delays.push_back(ob.cross_ns - arc_edge);
+        }
+        clear_sides[o] = sides[slowest(delays)];
+    }
+    return clear_sides;
+}
+
+std::vector<ArcDeck> plan_arcs(FlopRun& run, const std::vector<Side>& clear_sides) {
+    const Settings& s = run.settings;
+    const Cell& cell = run.cell;
+    const Flop& f = cell.flop;
+    std::vector<ArcDeck> arc_decks;
     for (size_t o = 0; o < cell.outputs.size(); ++o) {
         const Output& output = cell.outputs[o];
         const bool inverted = output.function.liberty() == "IQN";
-        for (size_t i = 0; i < slews; ++i) {
+        for (size_t i = 0; i < s.slews_ns.size(); ++i) {
             const double slew = s.slews_ns[i];
-            for (int event = 0; event < (has_clear ? 3 : 2); ++event) {
+            for (int event = 0; event < (run.has_clear ? 3 : 2); ++event) {
                 const bool clear = event == 2;
                 const bool state = clear ? false : event == 0;  // what the flop holds after the edge
                 std::vector<Scenario> scenarios;
                 std::vector<double> windows;
-                for (size_t j = 0; j < loads; ++j) {
-                    scenarios.push_back(arc_scenario(pins, s, output, other_outputs(cell, output), clear, state, slew, s.loads_pf[j], clear_sides[o]));
+                for (size_t j = 0; j < s.loads_pf.size(); ++j) {
+                    scenarios.push_back(arc_scenario(run.pins, s, output, other_outputs(cell, output), clear, state, slew, s.loads_pf[j],
+                                                     clear_sides[o]));
                     windows.push_back(scenarios.back().stop_ns - scenarios.back().watch_from_ns);
                 }
                 const std::string name = output.pin + (clear ? "_from_" + f.clear : "_from_" + f.clock) +
                                          (state != inverted ? "_rise" : "_fall") + "_slew" + std::to_string(i);
-                const size_t job = deck("arcs/" + name, "aslew char: " + cell.name + " " + name + ", " + corner.name, scenarios);
+                const size_t job = run.deck("arcs/" + name, "aslew char: " + cell.name + " " + name + ", " + run.corner.name, scenarios);
                 arc_decks.push_back({job, o, clear, i, state != inverted, windows, scenarios});
             }
         }
     }
+    return arc_decks;
+}
 
-    // pin capacitance in every state of the other inputs
-    std::vector<std::string> inputs = {f.next_state, f.clock};
-    if (has_clear) inputs.push_back(f.clear);
-    std::map<std::string, size_t> capacitance_job;
-    std::map<std::string, std::vector<Scenario>> capacitance_scenarios;
+// pin capacitance in every state of the other inputs
+CapacitancePlan plan_capacitance(FlopRun& run) {
+    const Settings& s = run.settings;
+    const Flop& f = run.cell.flop;
+    const double reference = s.reference_slew_ns;
+    CapacitancePlan plan;
     const double edge_half = ramp(s, reference) / 2;
-    for (const std::string& pin : inputs) {
+    for (const std::string& pin : run.inputs) {
         std::vector<Scenario> scenarios;
-        for (std::map<std::string, bool> levels : level_states(inputs, pin)) {
-            Waves w(pins, false);
+        for (Levels levels : level_states(run.inputs, pin)) {
+            Waves w(run.pins, false);
             w.load(reference, true);
             levels[pin] = false;
             w.set(f.clock, levels.at(f.clock), clock_prepare, reference);
             w.set(f.next_state, levels.at(f.next_state), data_prepare, reference);
-            if (has_clear) w.set(f.clear, levels.at(f.clear), clear_prepare, reference);
+            if (run.has_clear) w.set(f.clear, levels.at(f.clear), clear_prepare, reference);
             w.set(pin, true, capacitance_edge, reference);
             w.set(pin, false, capacitance_edge + 1.0, reference);
             Scenario sc;
             sc.waves = w.waves();
-            sc.output = pins.output;
+            sc.output = run.pins.output;
             sc.load_pf = s.reference_load_pf;
             sc.watch = false;
             sc.stop_ns = capacitance_edge + 2.0;
@@ -426,95 +490,95 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
                             {"vpin_" + pin, capacitance_edge + 1.0 - edge_half, sc.stop_ns, false}};
             scenarios.push_back(sc);
         }
-        capacitance_scenarios[pin] = scenarios;
-        capacitance_job[pin] = deck("capacitance/" + pin, "aslew char: " + cell.name + " capacitance of " + pin, scenarios);
+        plan.scenarios[pin] = scenarios;
+        plan.job[pin] = run.deck("capacitance/" + pin, "aslew char: " + run.cell.name + " capacitance of " + pin, scenarios);
     }
+    return plan;
+}
 
-    // leakage: every input state, and each stored state the clear allows
-    struct State {
-        std::map<std::string, bool> levels;
-        bool stored;
-    };
-    std::vector<State> states;
-    for (const std::map<std::string, bool>& levels : level_states(inputs)) {
+// leakage: every input state, and each stored state the clear allows
+LeakagePlan plan_leakage(FlopRun& run) {
+    const Settings& s = run.settings;
+    const Flop& f = run.cell.flop;
+    const double reference = s.reference_slew_ns;
+    LeakagePlan plan;
+    for (const Levels& levels : level_states(run.inputs)) {
         State st;
         st.levels = levels;
-        const bool clearing = has_clear && st.levels.at(f.clear) != pins.inactive;
+        const bool clearing = run.has_clear && st.levels.at(f.clear) != run.pins.inactive;
         for (const bool stored : {false, true}) {
             if (clearing && stored) continue;
             st.stored = stored;
-            states.push_back(st);
+            plan.states.push_back(st);
         }
     }
-    std::vector<Scenario> leakage_scenarios;
-    for (const State& st : states) {
-        Waves w(pins, st.stored);
+    for (const State& st : plan.states) {
+        Waves w(run.pins, st.stored);
         w.load(reference, true);
         w.set(f.clock, st.levels.at(f.clock), clock_prepare, reference);
         w.set(f.next_state, st.levels.at(f.next_state), data_prepare, reference);
-        if (has_clear) w.set(f.clear, st.levels.at(f.clear), clear_prepare, reference);
+        if (run.has_clear) w.set(f.clear, st.levels.at(f.clear), clear_prepare, reference);
         Scenario sc;
         sc.waves = w.waves();
-        sc.output = pins.output;
+        sc.output = run.pins.output;
         sc.load_pf = s.reference_load_pf;
         sc.watch = false;
         sc.stop_ns = leakage_stop;
         sc.max_step_ns = leakage_step;
         sc.integrals = {{"vvdd", leakage_from, leakage_stop, true}};
-        leakage_scenarios.push_back(sc);
+        plan.scenarios.push_back(sc);
     }
-    const size_t leakage_job = deck("leakage", "aslew char: leakage of " + cell.name, leakage_scenarios);
+    plan.job = run.deck("leakage", "aslew char: leakage of " + run.cell.name, plan.scenarios);
+    return plan;
+}
 
-    // input edges that move no output, from every state
-    struct QuietDeck {
-        std::string pin;
-        bool rising;
-        std::map<std::string, bool> others;
-        bool stored;
-        size_t job;
-        std::vector<Scenario> scenarios;
-    };
+std::vector<QuietDeck> plan_quiet_edges(FlopRun& run) {
+    const Settings& s = run.settings;
     std::vector<QuietDeck> quiet_decks;
     std::vector<std::string> output_pins;
-    for (const Output& o : cell.outputs) output_pins.push_back(o.pin);
-    for (const std::string& pin : inputs) {
-        for (const std::map<std::string, bool>& levels : level_states(inputs, pin)) {
+    for (const Output& o : run.cell.outputs) output_pins.push_back(o.pin);
+    for (const std::string& pin : run.inputs) {
+        for (const Levels& levels : level_states(run.inputs, pin)) {
             for (const bool stored : {false, true}) {
                 for (const bool rising : {true, false}) {
-                    if (edge_kind(pins, pin, rising, levels, stored) != EdgeKind::quiet) continue;
+                    if (edge_kind(run.pins, pin, rising, levels, stored) != EdgeKind::quiet) continue;
                     QuietDeck d{pin, rising, levels, stored, 0, {}};
                     for (const double slew : s.slews_ns) {
-                        d.scenarios.push_back(quiet_scenario(pins, s, output_pins, pin, rising, levels, stored, slew));
+                        d.scenarios.push_back(quiet_scenario(run.pins, s, output_pins, pin, rising, levels, stored, slew));
                     }
                     std::string name = pin + (rising ? "_rise" : "_fall");
                     for (const auto& [p, level] : levels) name += "_" + p + (level ? "1" : "0");
                     name += std::string("_stored") + (stored ? "1" : "0");
-                    d.job = deck("quiet/" + name, "aslew char: " + cell.name + " " + name + ", " + corner.name, d.scenarios);
+                    d.job = run.deck("quiet/" + name, "aslew char: " + run.cell.name + " " + name + ", " + run.corner.name, d.scenarios);
                     quiet_decks.push_back(std::move(d));
                 }
             }
         }
     }
+    return quiet_decks;
+}
 
-    std::cerr << "aslew char: " << cell.name << ": " << work.size() << " ngspice runs for arcs, quiet edges, capacitance and leakage\n";
-    const std::vector<Outcome> outcomes = run_all(work, jobs);
-
-    // leakage
-    const std::vector<Observation> leaks =
-        parse_scenarios(outcomes[leakage_job].log, outcomes[leakage_job].log_path, leakage_scenarios);
+// each state's leakage into the model; gives their mean, pW
+double read_leakage(const FlopRun& run, const LeakagePlan& plan, const std::vector<Outcome>& outcomes, CellModel& model) {
+    const std::vector<Observation> leaks = parse_scenarios(outcomes[plan.job].log, outcomes[plan.job].log_path, plan.scenarios);
     std::vector<double> powers;
-    for (size_t k = 0; k < states.size(); ++k) {
+    for (size_t k = 0; k < plan.states.size(); ++k) {
         std::string when;
-        for (const std::string& pin : inputs) when += (when.empty() ? "" : "&") + std::string(states[k].levels.at(pin) ? "" : "!") + pin;
-        when += "&" + std::string(states[k].stored != pins.output_inverted ? "" : "!") + pins.output;
-        const double power = -vdd * leaks[k].integrals[0] * 1e12;
+        for (const std::string& pin : run.inputs) {
+            when += (when.empty() ? "" : "&") + std::string(plan.states[k].levels.at(pin) ? "" : "!") + pin;
+        }
+        when += "&" + std::string(plan.states[k].stored != run.pins.output_inverted ? "" : "!") + run.pins.output;
+        const double power = -run.corner.vdd * leaks[k].integrals[0] * 1e12;
         model.leakage.push_back({when, power});
         powers.push_back(power);
     }
-    const double leakage_pw = mean(powers);
+    return mean(powers);
+}
 
-    // quiet edges' energy over the input transitions, less leakage
-    std::map<std::tuple<std::string, bool, std::map<std::string, bool>, bool>, std::vector<double>> quiet;
+// quiet edges' energy over the input transitions, less leakage
+QuietEnergy read_quiet_edges(const FlopRun& run, const std::vector<QuietDeck>& quiet_decks, const std::vector<Outcome>& outcomes,
+                             double leakage_pw) {
+    QuietEnergy quiet;
     for (const QuietDeck& d : quiet_decks) {
         const Outcome& out = outcomes[d.job];
         const auto observed = parse_scenarios(out.log, out.log_path, d.scenarios);
@@ -522,47 +586,57 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
         for (size_t i = 0; i < observed.size(); ++i) {
             if (observed[i].crossed) {
                 throw Error(out.log_path, 0, "point " + std::to_string(i) + ": an edge of " + d.pin + " that should not move " +
-                                                 pins.output + " moved it");
+                                                 run.pins.output + " moved it");
             }
-            settle_check(s, corner, observed[i].final_v, d.stored != pins.output_inverted, out.log_path + ": point " + std::to_string(i));
+            settle_check(run.settings, run.corner, observed[i].final_v, d.stored != run.pins.output_inverted,
+                         out.log_path + ": point " + std::to_string(i));
             const double window = d.scenarios[i].stop_ns - d.scenarios[i].watch_from_ns;
-            energies.push_back(-vdd * observed[i].integrals[0] * 1e12 - leakage_pw * window * 1e-9);
+            energies.push_back(-run.corner.vdd * observed[i].integrals[0] * 1e12 - leakage_pw * window * 1e-9);
         }
         quiet[{d.pin, d.rising, d.others, d.stored}] = energies;
     }
-    // an edge that moves the flop or can't start from this state takes the energy that it draws from
-    // the state with the other stored level, where it moves nothing
-    auto quiet_energy = [&](const std::string& pin, bool rising, const std::map<std::string, bool>& others, bool stored) {
-        for (const bool level : {stored, !stored}) {
-            const auto found = quiet.find({pin, rising, others, level});
-            if (found != quiet.end()) return found->second;
-        }
-        throw Error("", 0, "no quiet edge of " + pin + " in either stored state");
-    };
+    return quiet;
+}
+
+// An edge that moves the flop or can't start from this state takes the energy that it draws from
+// the state with the other stored level, where it moves nothing.
+std::vector<double> quiet_energy(const QuietEnergy& quiet, const std::string& pin, bool rising, const Levels& others, bool stored) {
+    for (const bool level : {stored, !stored}) {
+        const auto found = quiet.find({pin, rising, others, level});
+        if (found != quiet.end()) return found->second;
+    }
+    throw Error("", 0, "no quiet edge of " + pin + " in either stored state");
+}
+
+void fill_input_power(const FlopRun& run, const QuietEnergy& quiet, CellModel& model) {
+    const Flop& f = run.cell.flop;
     for (PinModel& pin : model.pins) {
         if (!pin.input) continue;
-        for (const std::map<std::string, bool>& levels : level_states(inputs, pin.name)) {
+        for (const Levels& levels : level_states(run.inputs, pin.name)) {
             for (const bool stored : {false, true}) {
-                const bool clearing = has_clear && pin.name != f.clear && levels.at(f.clear) != pins.inactive;
+                const bool clearing = run.has_clear && pin.name != f.clear && levels.at(f.clear) != run.pins.inactive;
                 if (clearing && stored) continue;
                 InputPower power;
-                for (const std::string& p : inputs) {
+                for (const std::string& p : run.inputs) {
                     if (p == pin.name) continue;
                     power.when += (power.when.empty() ? "" : "&") + std::string(levels.at(p) ? "" : "!") + p;
                 }
-                power.when += "&" + std::string(stored != pins.output_inverted ? "" : "!") + pins.output;
-                power.rise = quiet_energy(pin.name, true, levels, stored);
-                power.fall = quiet_energy(pin.name, false, levels, stored);
+                power.when += "&" + std::string(stored != run.pins.output_inverted ? "" : "!") + run.pins.output;
+                power.rise = quiet_energy(quiet, pin.name, true, levels, stored);
+                power.fall = quiet_energy(quiet, pin.name, false, levels, stored);
                 pin.power.push_back(power);
             }
         }
     }
+}
 
-    // capacitance: the greatest over the other inputs' states
+// capacitance: the greatest over the other inputs' states
+void read_capacitance(const FlopRun& run, const CapacitancePlan& plan, const std::vector<Outcome>& outcomes, CellModel& model) {
+    const double vdd = run.corner.vdd;
     for (PinModel& pin : model.pins) {
         if (!pin.input) continue;
-        const size_t job = capacitance_job.at(pin.name);
-        const auto observed = parse_scenarios(outcomes[job].log, outcomes[job].log_path, capacitance_scenarios.at(pin.name));
+        const size_t job = plan.job.at(pin.name);
+        const auto observed = parse_scenarios(outcomes[job].log, outcomes[job].log_path, plan.scenarios.at(pin.name));
         std::vector<Point> points;
         for (const Observation& o : observed) {
             Point p;
@@ -577,13 +651,18 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
         pin.rise_capacitance = worst.input_rise_pf;
         pin.fall_capacitance = worst.input_fall_pf;
     }
+}
 
-    // arcs
+// the clock and clear arcs of each output, with their senses and the edges that they have
+std::map<std::pair<size_t, bool>, size_t> add_arcs(const FlopRun& run, CellModel& model) {
+    const Cell& cell = run.cell;
+    const Flop& f = cell.flop;
+    const size_t slews = run.settings.slews_ns.size(), loads = run.settings.loads_pf.size();
     std::map<std::pair<size_t, bool>, size_t> arc_index;  // output, clear
     for (size_t o = 0; o < cell.outputs.size(); ++o) {
         const bool inverted = cell.outputs[o].function.liberty() == "IQN";
         for (const bool clear : {false, true}) {
-            if (clear && !has_clear) continue;
+            if (clear && !run.has_clear) continue;
             ArcTables a;
             a.input = clear ? f.clear : f.clock;
             a.output = cell.outputs[o].pin;
@@ -602,6 +681,16 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
             model.arcs.push_back(a);
         }
     }
+    return arc_index;
+}
+
+void read_arcs(const FlopRun& run, const std::vector<ArcDeck>& arc_decks, const std::vector<Side>& clear_sides, const QuietEnergy& quiet,
+               double leakage_pw, const std::vector<Outcome>& outcomes, CellModel& model) {
+    const Settings& s = run.settings;
+    const Cell& cell = run.cell;
+    const Flop& f = cell.flop;
+    const double vdd = run.corner.vdd;
+    const std::map<std::pair<size_t, bool>, size_t> arc_index = add_arcs(run, model);
     for (const ArcDeck& d : arc_decks) {
         // the flop's state after the edge, from the watched output's edge
         const bool state = d.rises != (cell.outputs[d.output].function.liberty() == "IQN");
@@ -610,21 +699,21 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
         const Outcome& out = outcomes[d.job];
         const auto observed = parse_scenarios(out.log, out.log_path, d.scenarios);
         ArcTables& a = model.arcs[arc_index.at({d.output, d.clear})];
-        std::map<std::string, bool> levels;
+        Levels levels;
         std::vector<double> base;
         if (d.clear) {
             levels = {{f.clock, clear_sides[d.output].clock}, {f.next_state, clear_sides[d.output].data}};
-            base = quiet_energy(f.clear, !pins.inactive, levels, false);
+            base = quiet_energy(quiet, f.clear, !run.pins.inactive, levels, false);
         } else {
             levels = {{f.next_state, state}};
-            if (has_clear) levels[f.clear] = pins.inactive;
-            base = quiet_energy(f.clock, !pins.idle, levels, state);
+            if (run.has_clear) levels[f.clear] = run.pins.inactive;
+            base = quiet_energy(quiet, f.clock, !run.pins.idle, levels, state);
         }
-        for (size_t j = 0; j < loads; ++j) {
+        for (size_t j = 0; j < s.loads_pf.size(); ++j) {
             const Observation& o = observed[j];
             const std::string what = out.log_path + ": point " + std::to_string(j);
             if (!o.crossed || !o.has_slew) throw Error(out.log_path, 0, "point " + std::to_string(j) + ": the output did not switch");
-            settle_check(s, corner, o.final_v, d.rises, what);
+            settle_check(s, run.corner, o.final_v, d.rises, what);
             const double load = s.loads_pf[j] * 1e-12;
             // every output carries the load, and each that ends high was charged from VDD
             // The input pin holds what the same edge draws when it moves nothing, and the outputs,
@@ -637,18 +726,12 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
             (d.rises ? a.rise_power : a.fall_power)[d.slew][j] = energy;
         }
     }
+}
 
-    // constraints, all searches stepping together
-    struct Running {
-        ProbeCase c;
-        Search search;
-        size_t row, column;
-        double reference_delay = 0;
-        bool first = true;
-    };
+std::vector<Running> constraint_searches(const FlopRun& run) {
+    const Constraints& limits = run.settings.constraints;
+    const auto& cslews = limits.slews_ns;
     std::vector<Running> searches;
-    const auto& cslews = s.constraints.slews_ns;
-    const Constraints& limits = s.constraints;
     auto add = [&](Probe probe, bool rise, size_t i, size_t j) {
         // a pulse's width can't be negative, and the shortest one tried is one step
         const bool pulse = is_pulse(probe);
@@ -662,16 +745,21 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
                 add(Probe::setup, rise, i, j);
                 add(Probe::hold, rise, i, j);
             }
-            if (has_clear) {
-                add(Probe::recovery, f.clear_low, i, j);
-                add(Probe::removal, f.clear_low, i, j);
+            if (run.has_clear) {
+                add(Probe::recovery, run.cell.flop.clear_low, i, j);
+                add(Probe::removal, run.cell.flop.clear_low, i, j);
             }
         }
         add(Probe::idle_pulse, true, i, 0);
         add(Probe::active_pulse, true, i, 0);
-        if (has_clear) add(Probe::clear_pulse, true, i, 0);
+        if (run.has_clear) add(Probe::clear_pulse, true, i, 0);
     }
-    std::cerr << "aslew char: " << cell.name << ": " << searches.size() << " constraint searches\n";
+    return searches;
+}
+
+// every search steps together, in one deck per kind of constraint and round
+void search_constraints(const FlopRun& run, std::vector<Running>& searches) {
+    const Settings& s = run.settings;
     for (int round = 0; ; ++round) {
         std::map<std::string, std::vector<size_t>> groups;  // probe name to searches
         for (size_t k = 0; k < searches.size(); ++k) {
@@ -684,15 +772,16 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
         for (const auto& [name, list] : groups) {
             std::vector<Scenario> scenarios;
             for (size_t k : list) {
-                scenarios.push_back(probe_scenario(pins, s, searches[k].c, searches[k].search.next(), s.reference_load_pf));
+                scenarios.push_back(probe_scenario(run.pins, s, searches[k].c, searches[k].search.next(), s.reference_load_pf));
             }
-            const std::string folder = runs + "/search/round" + std::to_string(round) + "_" + name;
-            batch.push_back({folder, scenario_deck(s, corner, netlist, ports, cell.name,
-                                                   "aslew char: " + cell.name + " " + name + ", round " + std::to_string(round), scenarios)});
+            const std::string folder = run.runs + "/search/round" + std::to_string(round) + "_" + name;
+            batch.push_back({folder, scenario_deck(s, run.corner, run.netlist, run.ports, run.cell.supplies, run.cell.name,
+                                                   "aslew char: " + run.cell.name + " " + name + ", round " + std::to_string(round),
+                                                   scenarios)});
             batch_scenarios.push_back(scenarios);
             members.push_back(list);
         }
-        const std::vector<Outcome> results = run_all(batch, jobs);
+        const std::vector<Outcome> results = run_all(batch, run.jobs);
         for (size_t b = 0; b < batch.size(); ++b) {
             const auto observed = parse_scenarios(results[b].log, results[b].log_path, batch_scenarios[b]);
             for (size_t m = 0; m < members[b].size(); ++m) {
@@ -703,7 +792,7 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
                 try {
                     double delay = 0;
                     const double reference_delay = r.first ? INFINITY : r.reference_delay;
-                    const bool passed = probe_passes(pins, s, corner, r.c, offset, observed[m], reference_delay, delay, r.first);
+                    const bool passed = probe_passes(run.pins, s, run.corner, r.c, offset, observed[m], reference_delay, delay, r.first);
                     if (r.first) r.reference_delay = delay;
                     r.first = false;
                     r.search.report(passed);
@@ -713,9 +802,11 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
             }
         }
     }
+}
 
-    // constraint tables
-    const size_t n = cslews.size();
+void add_constraint_tables(const FlopRun& run, const std::vector<Running>& searches, CellModel& model) {
+    const Flop& f = run.cell.flop;
+    const size_t n = run.settings.constraints.slews_ns.size();
     auto table_of = [&](Probe probe, bool rise) {
         Table t = empty_table(n, n);
         bool any = false;
@@ -737,14 +828,43 @@ void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell
     model.constraints.push_back({f.next_state, f.clock, "hold" + suffix, table_of(Probe::hold, true), table_of(Probe::hold, false)});
     // a falling-edge flop's idle pulse is its clock's high pulse
     const Table idle = table_of(Probe::idle_pulse, true), busy = table_of(Probe::active_pulse, true);
-    model.constraints.push_back({f.clock, f.clock, "min_pulse_width", pins.idle ? idle : busy, pins.idle ? busy : idle});
-    if (has_clear) {
+    model.constraints.push_back({f.clock, f.clock, "min_pulse_width", run.pins.idle ? idle : busy, run.pins.idle ? busy : idle});
+    if (run.has_clear) {
         const Table recovery = table_of(Probe::recovery, f.clear_low), removal = table_of(Probe::removal, f.clear_low);
         model.constraints.push_back({f.clear, f.clock, "recovery" + suffix, f.clear_low ? recovery : Table{}, f.clear_low ? Table{} : recovery});
         model.constraints.push_back({f.clear, f.clock, "removal" + suffix, f.clear_low ? removal : Table{}, f.clear_low ? Table{} : removal});
         const Table pulse = table_of(Probe::clear_pulse, true);
         model.constraints.push_back({f.clear, f.clear, "min_pulse_width", f.clear_low ? Table{} : pulse, f.clear_low ? pulse : Table{}});
     }
+}
+
+}
+
+void characterise_flop(const Settings& s, const Corner& corner, const Cell& cell, const std::string& netlist,
+                       const std::vector<std::string>& ports, const std::string& runs, int jobs, CellModel& model) {
+    FlopRun run{s, corner, cell, netlist, ports, runs, jobs, flop_pins(cell), {}, !cell.flop.clear.empty(), {}};
+    run.inputs = {cell.flop.next_state, cell.flop.clock};
+    if (run.has_clear) run.inputs.push_back(cell.flop.clear);
+
+    const std::vector<Side> clear_sides = slowest_clear_sides(run);
+    const std::vector<ArcDeck> arc_decks = plan_arcs(run, clear_sides);
+    const CapacitancePlan capacitance = plan_capacitance(run);
+    const LeakagePlan leakage = plan_leakage(run);
+    const std::vector<QuietDeck> quiet_decks = plan_quiet_edges(run);
+
+    std::cerr << "aslew char: " << cell.name << ": " << run.work.size() << " ngspice runs for arcs, quiet edges, capacitance and leakage\n";
+    const std::vector<Outcome> outcomes = run_all(run.work, jobs);
+
+    const double leakage_pw = read_leakage(run, leakage, outcomes, model);
+    const QuietEnergy quiet = read_quiet_edges(run, quiet_decks, outcomes, leakage_pw);
+    fill_input_power(run, quiet, model);
+    read_capacitance(run, capacitance, outcomes, model);
+    read_arcs(run, arc_decks, clear_sides, quiet, leakage_pw, outcomes, model);
+
+    std::vector<Running> searches = constraint_searches(run);
+    std::cerr << "aslew char: " << cell.name << ": " << searches.size() << " constraint searches\n";
+    search_constraints(run, searches);
+    add_constraint_tables(run, searches, model);
 }
 
 }

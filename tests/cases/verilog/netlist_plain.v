@@ -2,11 +2,13 @@
 module cells (P,
     RN,
     S,
-    Q);
+    Q,
+    PAD);
  input P;
  input RN;
  input S;
  output Q;
+ output PAD;
 
  wire line_0;
  wire line_1;
@@ -33,4 +35,16 @@ module cells (P,
     .Q(Q),
     .QN(qn));
  astap endcap_1 ();
+ asseg_w16 segment_0 (.D(Q),
+    .EN(RN),
+    .PAD(PAD));
+ asseg_w4 segment_1 (.D(Q),
+    .EN(S),
+    .PAD(PAD));
+ asseg_w6 segment_2 (.D(Q),
+    .EN(S),
+    .PAD(PAD));
+ asseg_w8 segment_3 (.D(Q),
+    .EN(S),
+    .PAD(PAD));
 endmodule

@@ -1,12 +1,14 @@
-// every cell of the library as OpenROAD's write_verilog -include_pwr_gnd gives it, with VDD and VSS on each
+// every cell of the library as OpenROAD's write_verilog -include_pwr_gnd gives it, with its supply pins on each
 module cells (P,
     RN,
     S,
-    Q);
+    Q,
+    PAD);
  input P;
  input RN;
  input S;
  output Q;
+ output PAD;
 
  wire line_0;
  wire line_1;
@@ -16,6 +18,8 @@ module cells (P,
  wire tap_1;
  wire VDD;
  wire VSS;
+ wire VDDD;
+ wire VSSD;
 
  astap endcap_0 (.VDD(VDD),
     .VSS(VSS));
@@ -46,5 +50,29 @@ module cells (P,
     .VDD(VDD),
     .VSS(VSS));
  astap endcap_1 (.VDD(VDD),
+    .VSS(VSS));
+ asseg_w16 segment_0 (.D(Q),
+    .EN(RN),
+    .PAD(PAD),
+    .VDDD(VDDD),
+    .VSSD(VSSD),
+    .VSS(VSS));
+ asseg_w4 segment_1 (.D(Q),
+    .EN(S),
+    .PAD(PAD),
+    .VDDD(VDDD),
+    .VSSD(VSSD),
+    .VSS(VSS));
+ asseg_w6 segment_2 (.D(Q),
+    .EN(S),
+    .PAD(PAD),
+    .VDDD(VDDD),
+    .VSSD(VSSD),
+    .VSS(VSS));
+ asseg_w8 segment_3 (.D(Q),
+    .EN(S),
+    .PAD(PAD),
+    .VDDD(VDDD),
+    .VSSD(VSSD),
     .VSS(VSS));
 endmodule
