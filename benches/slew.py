@@ -33,13 +33,16 @@ IOVDD = 3.3
 FIRST_EDGE = 1e-9
 DATA_RAMP = 100e-12
 BITS = 4
-STEP = 2e-12
+# Against 2 ps, a 5 ps step gave the same 20 % to 80 % times, delays and overshoots within 0.05 ps
+# and 0.1 mV, the wire voltages within 1 mV and the quiet ripple up to 4 % higher, in two thirds of
+# the time.
+STEP = 5e-12
 # The hand check runs one setting twice more, once with the driver and once with resistors in its
 # place, each the mean of the driver's on-resistance at the start of an edge and at half supply,
 # both with the VDDD and VSSD wires shortened to HELD_INDUCTANCE, since the droop of VDDD and the
-# bounce of VSSD slow the transistors more than the resistors. A large decoupling capacitor would hold VDDD too, but with 10 nF at a 2 ps step
-# or 1 nF at 1 ps ngspice's time step collapsed in the first picosecond. The band holds the ratio
-# of the driver's 20 % to 80 % time to the resistors'.
+# bounce of VSSD slow the transistors more than the resistors. A large decoupling capacitor would
+# hold VDDD too, but with 10 nF at a 2 ps step or 1 nF at 1 ps ngspice's time step collapsed in the
+# first picosecond. The band holds the ratio of the driver's 20 % to 80 % time to the resistors'.
 HAND_CODE = 3
 HELD_INDUCTANCE = 1e-15
 HAND_BAND = (0.8, 1.25)

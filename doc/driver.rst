@@ -398,76 +398,76 @@ Typ, from ``make sim CORNER=typ``:
      - VSS ripple (mV)
    * - 0
      - rise
-     - 495.7
+     - 495.6
      - 3
      - 441.7
-     - 207
-     - 210
-     - 81
-     - 81
+     - 208
+     - 211
+     - 84
+     - 84
    * - 0
      - fall
      - 433.7
      - 5
      - 429.9
-     - 203
-     - 186
-     - 71
-     - 71
+     - 204
+     - 187
+     - 75
+     - 75
    * - 1
      - rise
      - 388.7
      - 6
-     - 385.5
-     - 237
+     - 385.4
      - 239
-     - 83
-     - 83
+     - 241
+     - 86
+     - 86
    * - 1
      - fall
      - 339.3
      - 25
-     - 369.6
-     - 237
-     - 218
-     - 74
-     - 74
+     - 369.5
+     - 238
+     - 219
+     - 77
+     - 77
    * - 2
      - rise
      - 301.3
      - 10
-     - 318.5
-     - 274
+     - 318.4
      - 275
-     - 85
-     - 85
+     - 276
+     - 88
+     - 88
    * - 2
      - fall
      - 265.3
      - 65
-     - 308.4
-     - 275
-     - 254
-     - 79
-     - 79
+     - 308.3
+     - 277
+     - 256
+     - 82
+     - 81
    * - 3
      - rise
      - 230.1
      - 43
      - 286.2
-     - 309
-     - 309
-     - 90
-     - 90
+     - 310
+     - 310
+     - 94
+     - 93
    * - 3
      - fall
      - 201.7
      - 107
-     - 279.9
-     - 313
-     - 291
-     - 86
-     - 86
+     - 280.0
+     - 314
+     - 292
+     - 88
+     - 88
 
 Slow, from ``make sim CORNER=slow``:
 
@@ -485,49 +485,49 @@ Slow, from ``make sim CORNER=slow``:
      - VSS ripple (mV)
    * - 0
      - rise
-     - 747.0
+     - 747.2
      - -10
      - 653.3
      - 129
      - 130
-     - 78
-     - 78
+     - 79
+     - 79
    * - 0
      - fall
-     - 669.7
+     - 669.8
      - 1
      - 635.3
-     - 130
+     - 129
      - 119
-     - 77
-     - 76
+     - 79
+     - 79
    * - 1
      - rise
      - 603.3
      - 0
-     - 554.5
+     - 554.6
      - 148
      - 149
-     - 79
-     - 79
+     - 81
+     - 81
    * - 1
      - fall
-     - 540.1
+     - 540.0
      - 2
      - 542.5
      - 150
      - 137
-     - 79
-     - 78
+     - 80
+     - 80
    * - 2
      - rise
      - 466.3
      - 4
-     - 476.4
+     - 476.5
      - 171
      - 172
-     - 81
-     - 81
+     - 83
+     - 82
    * - 2
      - fall
      - 417.9
@@ -535,26 +535,26 @@ Slow, from ``make sim CORNER=slow``:
      - 465.8
      - 174
      - 158
-     - 82
-     - 82
+     - 84
+     - 84
    * - 3
      - rise
      - 360.2
      - 6
-     - 408.2
+     - 408.1
      - 194
-     - 193
+     - 194
      - 85
      - 84
    * - 3
      - fall
-     - 325.4
+     - 325.5
      - 35
-     - 399.4
+     - 399.3
      - 197
-     - 180
-     - 88
-     - 87
+     - 179
+     - 90
+     - 89
 
 From the slow setting (code 0) to the fast one (code 3) the 20 % to 80 %
 time falls by a factor of 2.15 for either edge at typ, and by 2.07 for the
@@ -562,4 +562,4 @@ rising and 2.06 for the falling edge at slow.
 
 The hand check at typ gave mean on-resistances of code 3 of 47.55 ohm pulling
 up and 46.74 ohm pulling down, and ratios of the driver's 20 % to 80 % time to the
-resistors' of 0.835 rising and 0.812 falling, inside its band of 0.8 to 1.25.
+resistors' of 0.835 rising and 0.813 falling, inside its band of 0.8 to 1.25.
