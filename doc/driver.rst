@@ -49,8 +49,12 @@ D and the inverted EN driving the nmos gates (NG), all on VDDD and VSSD. Its
 devices are half the unit widths, and each NAND2 and NOR2 input has N/2 of
 them, so that every segment's output gates see the same ramp. The NAND2 pulls
 up through parallel pmos and down through series nmos, so PG rises faster than
-it falls and the pmos turns off before the nmos turns on. The NOR2 is skewed
-the other way. The inverter has N/8 fingers, rounded up. nmos bodies are the
+it falls, and the NOR2 is skewed the other way, so that each output device
+turns off before the other turns on. The skew drawn now is not quite enough.
+In a plain ngspice run of the extracted asseg_w16 at typ with 1 pF on PAD,
+NG fell below 0.35 V 6 ps after PG fell below 0.85 V, and on the falling edge
+PG rose above 0.85 V 14 ps after NG rose above 0.35 V, so both devices conduct
+briefly. ``signoff/pending`` lists this as ``bench:asseg:predriver_overlap``. The inverter has N/8 fingers, rounded up. nmos bodies are the
 substrate on VSS and pmos bodies the well on VDDD.
 
 The schematic is ``schematics/asseg.sch``, with the finger counts and widths
