@@ -61,7 +61,6 @@ public:
         contact_to_active_ = r("Cnt_e");
         contact_to_gate_ = r("Cnt_f");
         endcap_ = r("Gat_c");
-        poly_to_active_ = r("Gat_d");
         metal1_space_ = r("M1_b");
         metal1_endcap_ = r("M1_c1");
         via_ = r("V1_a");
@@ -106,9 +105,9 @@ public:
         straps();
         pad();
         edges();
-        close_notches("Metal1.drawing", metal1_space_);
-        close_notches("Metal2.drawing", metal_space_);
-        check_shorts();
+        sym::close_notches(out_, "Metal1.drawing", metal1_space_);
+        sym::close_notches(out_, "Metal2.drawing", metal_space_);
+        if (const std::string touch = sym::first_short(out_); !touch.empty()) throw Error("", 0, out_.name + ": " + touch);
         ports();
         return out_;
     }
@@ -207,7 +206,6 @@ private:
                         "the driver straps leave no Metal3 band for PAD between them");
         }
         nwell_top_ = ntap_outer_ + ring_ + nwell_tie_enclosure_;
-        nwell_bottom_ = nwell_bottom;
         rows_ = (nwell_top_ + edge_keepout_ + h - 1) / h;
         out_.height = rows_ * h;
     }
@@ -663,32 +661,6 @@ private:
         draw("Metal2.drawing", "VSS", geom::rect(vss_x_ - metal_width_ / 2, 0, vss_x_ + metal_width_ / 2, h));
     }
 
-    void close_notches(const std::string& layer, int space) {
-        const auto it = out_.nets.find(layer);
-        if (it == out_.nets.end()) return;
-        Region merged;
-        for (auto& [net, region] : it->second) {
-            using namespace boost::polygon::operators;
-            const int half = space / 2;
-            region.bloat(half, half, half, half);
-            region.shrink(half, half, half, half);
-            merged += region;
-        }
-        out_.layers[layer] = merged;
-    }
-
-    void check_shorts() const {
-        for (const auto& [layer, by_net] : out_.nets) {
-            for (auto a = by_net.begin(); a != by_net.end(); ++a) {
-                for (auto b = std::next(a); b != by_net.end(); ++b) {
-                    if (geom::touches(a->second, b->second)) {
-                        throw Error("", 0, out_.name + ": nets " + a->first + " and " + b->first + " touch on " + layer);
-                    }
-                }
-            }
-        }
-    }
-
     void ports() {
         long long data = 0, enable = 0, drain = 0;
         for (const Gate& g : gates_) {
@@ -714,7 +686,7 @@ private:
     sym::Slice out_;
 
     int grid_ = 0, length_ = 0, contact_ = 0, contact_space_ = 0, active_enclosure_ = 0, poly_enclosure_ = 0;
-    int contact_to_active_ = 0, contact_to_gate_ = 0, endcap_ = 0, poly_to_active_ = 0;
+    int contact_to_active_ = 0, contact_to_gate_ = 0, endcap_ = 0;
     int metal1_space_ = 0, metal1_endcap_ = 0, via_ = 0, via_space_ = 0, via_side_ = 0, via_end_ = 0;
     int metal_width_ = 0, metal_space_ = 0, wide_space_ = 0, upper_via_ = 0, upper_via_space_ = 0, upper_via_end_ = 0;
     int nwell_tie_enclosure_ = 0, nwell_to_ptap_ = 0, psd_over_pfet_ = 0, psd_over_ptap_ = 0, keepout_ = 0, guard_ = 0;
@@ -723,7 +695,7 @@ private:
     int strap_width_ = 0, vssd_centre_ = 0, vddd_centre_ = 0;
     int nmos_top_ = 0, pmos_bottom_ = 0, band_contact_ = 0, outer_contact_ = 0, nmos_line_ = 0, pmos_line_ = 0;
     int nmos_outer_ = 0, pmos_outer_ = 0, nmos_lines_[4] = {}, pmos_lines_[4] = {};
-    int ptap_inner_ = 0, ptap_outer_ = 0, ntap_inner_ = 0, ntap_outer_ = 0, nwell_top_ = 0, nwell_bottom_ = 0, rows_ = 0;
+    int ptap_inner_ = 0, ptap_outer_ = 0, ntap_inner_ = 0, ntap_outer_ = 0, nwell_top_ = 0, rows_ = 0;
     int enable_x_ = 0, data_x_ = 0, ring_left_ = 0, ring_right_ = 0, pad_right_ = 0, vss_x_ = 0;
 
     std::vector<Island> islands_;

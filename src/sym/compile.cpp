@@ -117,9 +117,9 @@ public:
         for (const Via& v : source_.vias) draw_via(v);
         for (const Pin& p : source_.pins) draw_pin(p);
         check_rail_pads();
-        close_notches("Metal1.drawing", metal1_space_);
-        close_notches("Metal2.drawing", metal2_space_);
-        check_shorts();
+        close_notches(out_, "Metal1.drawing", metal1_space_);
+        close_notches(out_, "Metal2.drawing", metal2_space_);
+        if (const std::string touch = first_short(out_); !touch.empty()) fail(0, touch);
         ports();
         return out_;
     }
@@ -687,33 +687,6 @@ private:
                               ", closer than Mn_b (" + significant(metal2_space_ / 1000.0, 6) + " um)");
     }
 
-    // fills the notches that joined shapes of one net leave, which the kit measures as spaces
-    void close_notches(const std::string& layer, int space) {
-        const auto it = out_.nets.find(layer);
-        if (it == out_.nets.end()) return;
-        Region merged;
-        for (auto& [net, region] : it->second) {
-            using namespace boost::polygon::operators;
-            const int half = space / 2;
-            region.bloat(half, half, half, half);
-            region.shrink(half, half, half, half);
-            merged += region;
-        }
-        out_.layers[layer] = merged;
-    }
-
-    void check_shorts() const {
-        for (const auto& [layer, by_net] : out_.nets) {
-            for (auto a = by_net.begin(); a != by_net.end(); ++a) {
-                for (auto b = std::next(a); b != by_net.end(); ++b) {
-                    if (geom::touches(a->second, b->second)) {
-                        fail(0, "nets " + a->first + " and " + b->first + " touch on " + layer);
-                    }
-                }
-            }
-        }
-    }
-
     // the area of each piece goes to the one net whose shapes on the layer overlap it
     std::map<std::string, long long> areas_by_net(const Region& pieces, const std::string& layer,
                                                   const std::string& what) const {
@@ -798,6 +771,32 @@ private:
     std::vector<Metal2> metal2_;
 };
 
+}
+
+// fills the notches that joined shapes of one net leave, which the kit measures as spaces
+void close_notches(Slice& slice, const std::string& layer, int space) {
+    const auto it = slice.nets.find(layer);
+    if (it == slice.nets.end()) return;
+    Region merged;
+    for (auto& [net, region] : it->second) {
+        using namespace boost::polygon::operators;
+        const int half = space / 2;
+        region.bloat(half, half, half, half);
+        region.shrink(half, half, half, half);
+        merged += region;
+    }
+    slice.layers[layer] = merged;
+}
+
+std::string first_short(const Slice& slice) {
+    for (const auto& [layer, by_net] : slice.nets) {
+        for (auto a = by_net.begin(); a != by_net.end(); ++a) {
+            for (auto b = std::next(a); b != by_net.end(); ++b) {
+                if (geom::touches(a->second, b->second)) return "nets " + a->first + " and " + b->first + " touch on " + layer;
+            }
+        }
+    }
+    return "";
 }
 
 Slice compile(const Source& source, const Template& slice, const geom::Rules& rules) {

@@ -65,4 +65,11 @@ Template make_template(const spec::Spec& spec, const geom::Rules& rules);
 
 Slice compile(const Source& source, const Template& slice, const geom::Rules& rules);
 
+// grows each net's shapes on the layer by half the space and shrinks them back, filling notches no
+// wider than the space, and remakes the layer from the nets
+void close_notches(Slice& slice, const std::string& layer, int space);
+
+// "nets A and B touch on LAYER" for the first two nets whose shapes touch, or empty
+std::string first_short(const Slice& slice);
+
 }
