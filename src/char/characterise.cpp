@@ -61,28 +61,13 @@ using LeakageByCell = std::vector<std::map<Levels, double>>;
 // the measured points of every side state, by cell, arc, slew and load
 using Gathered = std::map<std::tuple<size_t, size_t, size_t, size_t>, std::vector<Point>>;
 
-std::string state_name(const Levels& side) {
-    std::string name;
-    for (const auto& [pin, level] : side) name += "_" + pin + (level ? "1" : "0");
-    return name;
-}
-
-std::string when(const Levels& state) {
-    std::string text;
-    for (const auto& [pin, level] : state) text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
-    return text;
-}
-
 Table empty_table(const Settings& s) {
     return Table(s.slews_ns.size(), std::vector<double>(s.loads_pf.size(), 0.0));
 }
 
-// the start of each edge's energy window in a quiet scenario, ns
-constexpr double quiet_start = 0.05;
-
 Scenario quiet_scenario(const Settings& s, const Cell& cell, const std::string& input, const Levels& side, double slew_ns,
                         double& window_ns) {
-    const double ramp = slew_ns * 100.0 / (s.slew_upper - s.slew_lower);
+    const double ramp = ramp_ns(s, slew_ns);
     window_ns = ramp + s.settle_ns;
     const double rise = quiet_start + ramp / 2, fall = rise + window_ns;
     Scenario sc;

@@ -151,6 +151,22 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
     throw Error(netlist, 0, "no .subckt " + cell);
 }
 
+double ramp_ns(const Settings& settings, double slew_ns) {
+    return slew_ns * 100.0 / (settings.slew_upper - settings.slew_lower);
+}
+
+std::string when(const std::map<std::string, bool>& state) {
+    std::string text;
+    for (const auto& [pin, level] : state) text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
+    return text;
+}
+
+std::string state_name(const std::map<std::string, bool>& state) {
+    std::string name;
+    for (const auto& [pin, level] : state) name += "_" + pin + (level ? "1" : "0");
+    return name;
+}
+
 std::vector<std::map<std::string, bool>> level_states(const std::vector<std::string>& pins, const std::string& except) {
     std::vector<std::string> others;
     for (const std::string& p : pins) if (p != except) others.push_back(p);
@@ -185,7 +201,7 @@ std::vector<Arc> arcs(const Cell& cell, const Output& output, const std::string&
 Timing timing(const Settings& settings, const Transient& transient) {
     Timing t;
     t.start_ns = 0.05;
-    t.ramp_ns = transient.slew_ns * 100.0 / (settings.slew_upper - settings.slew_lower);
+    t.ramp_ns = ramp_ns(settings, transient.slew_ns);
     t.step_ns = std::min(0.002, t.ramp_ns / 20.0);
     for (double load : transient.loads_pf) {
         t.windows_ns.push_back(t.ramp_ns + settings.settle_ns + settings.settle_ns_per_pf * load);

@@ -22,6 +22,16 @@ struct Arc {
 // every combination of levels of the pins other than `except`, the first such pin in the lowest bit
 std::vector<std::map<std::string, bool>> level_states(const std::vector<std::string>& pins, const std::string& except = "");
 
+// an input edge's time from rail to rail for a transition between the slew thresholds, ns
+double ramp_ns(const Settings& settings, double slew_ns);
+
+// a state of pins as a Liberty condition, A&!B, and as a part of a run's name, _A1_B0
+std::string when(const std::map<std::string, bool>& state);
+std::string state_name(const std::map<std::string, bool>& state);
+
+// the start of each edge's energy window in a quiet scenario, ns
+constexpr double quiet_start = 0.05;
+
 // the arcs of one output through one input: one per side state that lets the input through
 std::vector<Arc> arcs(const Cell& cell, const Output& output, const std::string& input);
 

@@ -38,7 +38,6 @@ constexpr double leakage_step = 2000.0;
 constexpr double search_step = 0.02;
 constexpr double quiet_step = 0.02;
 
-double ramp(const Settings& s, double slew_ns) { return slew_ns * 100.0 / (s.slew_upper - s.slew_lower); }
 
 // the waveforms of a flop's inputs, built edge by edge
 class Waves {
@@ -141,13 +140,13 @@ Scenario arc_scenario(const FlopPins& pins, const Settings& s, const Output& out
         w.set(f.next_state, state, data_prepare, reference);
         w.set(f.clock, !pins.idle, arc_edge, slew_ns);
     }
-    const double window = ramp(s, slew_ns) + s.settle_ns + s.settle_ns_per_pf * load_pf;
+    const double window = ramp_ns(s, slew_ns) + s.settle_ns + s.settle_ns_per_pf * load_pf;
     Scenario sc;
     sc.waves = w.waves();
     sc.output = output.pin;
     sc.load_pf = load_pf;
     for (const std::string& pin : others) sc.also_loaded.push_back(pin);
-    sc.watch_from_ns = arc_edge - ramp(s, slew_ns) / 2;
+    sc.watch_from_ns = arc_edge - ramp_ns(s, slew_ns) / 2;
     sc.watch_rising = state != inverted;
     sc.stop_ns = arc_edge + window;
     sc.max_step_ns = std::clamp(window / 400, 0.005, 0.05);
@@ -242,11 +241,11 @@ Scenario probe_scenario(const FlopPins& pins, const Settings& s, const ProbeCase
     scenario.output = pins.output;
     scenario.load_pf = load_pf;
     scenario.watch = true;
-    scenario.watch_from_ns = probe_event_ns(c, offset_ns) - ramp(s, watch_slew) / 2;
+    scenario.watch_from_ns = probe_event_ns(c, offset_ns) - ramp_ns(s, watch_slew) / 2;
     // a removal watches for the capture that it must prevent
     const bool moves_to = c.probe == Probe::removal ? true : expected_state(c);
     scenario.watch_rising = moves_to != pins.output_inverted;
-    scenario.stop_ns = probe_edge + std::max(offset_ns, 0.0) + ramp(s, std::max(cs, rs)) + probe_settle;
+    scenario.stop_ns = probe_edge + std::max(offset_ns, 0.0) + ramp_ns(s, std::max(cs, rs)) + probe_settle;
     scenario.max_step_ns = search_step;
     return scenario;
 }
@@ -314,8 +313,8 @@ Scenario quiet_scenario(const FlopPins& pins, const Settings& s, const std::vect
     // the output must not leave the level it holds
     sc.watch = true;
     sc.watch_rising = stored == pins.output_inverted;
-    sc.watch_from_ns = arc_edge - ramp(s, slew_ns) / 2;
-    sc.stop_ns = sc.watch_from_ns + ramp(s, slew_ns) + s.settle_ns;
+    sc.watch_from_ns = arc_edge - ramp_ns(s, slew_ns) / 2;
+    sc.stop_ns = sc.watch_from_ns + ramp_ns(s, slew_ns) + s.settle_ns;
     sc.max_step_ns = quiet_step;
     sc.integrals = {{"vvdd", sc.watch_from_ns, sc.stop_ns, false}};
     return sc;
@@ -467,7 +466,7 @@ CapacitancePlan plan_capacitance(FlopRun& run) {
     const Flop& f = run.cell.flop;
     const double reference = s.reference_slew_ns;
     CapacitancePlan plan;
-    const double edge_half = ramp(s, reference) / 2;
+    const double edge_half = ramp_ns(s, reference) / 2;
     for (const std::string& pin : run.inputs) {
         std::vector<Scenario> scenarios;
         for (Levels levels : level_states(run.inputs, pin)) {

@@ -27,25 +27,9 @@ constexpr double disable_step = 0.01;
 // the output's capacitance: its source rises here and falls one window later
 constexpr double capacitance_edge = 1.0;
 constexpr double capacitance_window = 1.0;
-// the start of each data edge's energy window while the output is off
-constexpr double quiet_start = 0.05;
-
-double ramp(const Settings& s, double slew_ns) { return slew_ns * 100.0 / (s.slew_upper - s.slew_lower); }
 
 double largest_step(const Settings& s, double window_ns) {
     return s.window_steps > 0 ? std::max(0.005, window_ns / s.window_steps) : std::clamp(window_ns / 400, 0.002, 0.02);
-}
-
-std::string when(const Levels& state) {
-    std::string text;
-    for (const auto& [pin, level] : state) text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
-    return text;
-}
-
-std::string state_name(const Levels& state) {
-    std::string name;
-    for (const auto& [pin, level] : state) name += "_" + pin + (level ? "1" : "0");
-    return name;
 }
 
 Table empty_table(const Settings& s) { return Table(s.slews_ns.size(), std::vector<double>(s.loads_pf.size(), 0.0)); }
@@ -73,7 +57,7 @@ Levels with(Levels state, const std::string& pin, bool level) {
 // an enable edge that drives the output from the other rail, or from its own, or a disable edge
 Scenario enable_scenario(const Settings& s, const Cell& cell, const Output& output, const EnableCase& c, double slew_ns,
                          const std::string& supply) {
-    const double r = ramp(s, slew_ns);
+    const double r = ramp_ns(s, slew_ns);
     const double load = s.loads_pf[c.load];
     const bool level = output.function.evaluate(c.state);
     const bool turning_on = c.edge != EnableEdge::disable;
@@ -103,7 +87,7 @@ Scenario enable_scenario(const Settings& s, const Cell& cell, const Output& outp
 
 // the output driven by a source through one swing while it is off
 Scenario capacitance_scenario(const Settings& s, const Cell& cell, const Output& output, const Levels& state) {
-    const double half = ramp(s, s.reference_slew_ns) / 2;
+    const double half = ramp_ns(s, s.reference_slew_ns) / 2;
     Scenario sc;
     for (const std::string& pin : cell.inputs) {
         sc.waves.push_back(Wave{pin, pin == output.enable ? !output.enable_high : state.at(pin), {}});
@@ -125,7 +109,7 @@ Scenario capacitance_scenario(const Settings& s, const Cell& cell, const Output&
 // after a long wait it takes its steady level, from which the next edge must charge it.
 Scenario quiet_scenario(const Settings& s, const Cell& cell, const Output& output, const std::string& input, const Levels& side,
                         bool rising, double slew_ns, const std::string& supply) {
-    const double r = ramp(s, slew_ns);
+    const double r = ramp_ns(s, slew_ns);
     const double window = r + s.settle_ns;
     Scenario sc;
     for (const std::string& pin : cell.inputs) {
@@ -229,7 +213,7 @@ std::string disable_deck(const Settings& s, const Corner& corner, const Cell& ce
     for (size_t k = 0; k < states.size(); ++k) {
         for (size_t i = 0; i < s.slews_ns.size(); ++i) {
             const size_t index = k * s.slews_ns.size() + i;
-            const double r = ramp(s, s.slews_ns[i]);
+            const double r = ramp_ns(s, s.slews_ns[i]);
             const double edge = disable_edge_start + r / 2;
             const double stop = disable_edge_start + r + disable_settle;
             const double step = std::min(0.002, r / 20.0);
@@ -528,7 +512,7 @@ void read_enable(Reading& r) {
             const Observation& o = observed[k];
             const bool level = output.function.evaluate(c.state);
             if (!o.crossed || !o.has_slew) throw Error(out.log_path, 0, "point " + std::to_string(k) + ": the output did not switch");
-            const double edge = run.scenarios[k].watch_from_ns + ramp(s, s.slews_ns[run.slew]) / 2;
+            const double edge = run.scenarios[k].watch_from_ns + ramp_ns(s, s.slews_ns[run.slew]) / 2;
             const double window = run.scenarios[k].stop_ns - run.scenarios[k].watch_from_ns;
             const double load = s.loads_pf[c.load] * 1e-12;
             const double energy = (-vdd * o.integrals[0] - (level ? load * vdd * vdd : 0.0)) * 1e12 -
