@@ -833,7 +833,11 @@ ctest.
    * - ``char_setup_plain``
      - asdff's setup time of D against the falling CLK at 40 ps on both, for rising and falling D, against a plain ngspice deck that steps D's arrival by 5 ps; each must agree with the Liberty value within one step plus the search's resolution
    * - ``char_disable_plain``
-     - asseg_w4's disable from EN at 160 ps, 0 to z and 1 to z, against a plain ngspice deck that holds PAD by a source and writes its current, from which the check finds the fall to a tenth itself; each must agree with the Liberty value within 3 % or 2 ps, where the two differ by more than that
+     - asseg_w4's disable from EN at 160 ps, 0 to z and 1 to z, against a plain ngspice deck that holds PAD by a source and writes its current, from which the check finds the fall to a tenth and from nine tenths to a tenth itself; each delay must agree with the Liberty value within 3 % or 2 ps, where the two differ by more than that, and each transition within 5 % or 2 ps
+   * - ``char_disable_fast``
+     - asseg_w4's 0 to z at fast with EN at 160 ps and 640 ps, from a plain deck with a 0.2 ps step, which resolves the current's fall of about 20 ps; delay and transition must agree with the Liberty value within 5 % or 2 ps
+   * - ``char_disable_fast_limits``
+     - ``char_disable_fast`` on falls drawn by hand against a hand-written library: 3.1 ps and 5.1 ps past 5 % on either side, 2.1 ps past 2 ps on either side, each of which must fail, 2.9 ps and 1.9 ps inside, which must pass, the two runs swapped, a missing run or library, a table without a transition and a deck without the transitions, which must fail
    * - ``hand_check_inputs``
      - the three plain-deck checks on a missing log or waveform, a line without its value, a value that is not a number or not finite, a time that goes back, a missing measure or point, missing settings, a driver under 1 µA before the edge and a current that never falls, each of which must be refused
    * - ``power_check``

@@ -6,10 +6,12 @@ from hand_check import Failure, quantity, read, run
 from liberty import Library
 
 CELL = "asseg_w4"
-# 3 % or 2 ps, whichever is larger. At the deck's transition the Liberty's 0 to z and 1 to z differ by
-# more, so tables with the two swapped fail.
+# The delay must agree within 3 % or 2 ps, whichever is larger. At the deck's transition the
+# Liberty's 0 to z and 1 to z differ by more, so tables with the two swapped fail.
 RELATIVE = 0.03
 ABSOLUTE = 2e-12
+# the brief's band for a Liberty value against its re-simulation, which the transitions are held to
+BAND = 0.05
 # the current before EN moves is the mean over this window, s
 BEFORE = (0.3e-9, 0.45e-9)
 # the delay ends where the holding source's current has fallen to this share of it
@@ -46,25 +48,59 @@ def waveform(path):
     return rows
 
 
-def turned_off(rows, start, path):
-    """The time after start at which the current has fallen to SHARE of its mean before start."""
+def held_current(rows, path):
+    """The mean current over BEFORE, which the driver delivers before EN moves."""
     before = [current for time, current in rows if BEFORE[0] <= time <= BEFORE[1]]
     if not before:
         raise Failure(f"{path}: no rows between {BEFORE[0]} and {BEFORE[1]} s")
     held = sum(before) / len(before)
     if abs(held) <= 1e-6:
         raise Failure(f"{path}: the driver delivers {held:.3g} A before the edge")
-    target = SHARE * held
+    return held
+
+
+def falls_to(rows, start, share, held, path):
+    """The first time after start at which the current has fallen to share of held."""
+    target = share * held
     for (t0, i0), (t1, i1) in zip(rows, rows[1:]):
         if t1 < start:
             continue
         if abs(i1) <= abs(target) < abs(i0):
             return t0 + (t1 - t0) * (abs(i0) - abs(target)) / (abs(i0) - abs(i1))
-    raise Failure(f"{path}: the current never falls to {SHARE:g} of {held:.3g} A")
+    raise Failure(f"{path}: the current never falls to {share:g} of {held:.3g} A")
 
 
-def allowed(value):
-    return max(RELATIVE * value, ABSOLUTE)
+def turned_off(rows, start, path):
+    """The time after start at which the current has fallen to SHARE of its mean before start."""
+    return falls_to(rows, start, SHARE, held_current(rows, path), path)
+
+
+def fall_time(rows, start, path):
+    """The time in which the current falls from 1 - SHARE to SHARE of its mean before start."""
+    held = held_current(rows, path)
+    return falls_to(rows, start, SHARE, held, path) - falls_to(rows, start, 1 - SHARE, held, path)
+
+
+def allowed(value, relative=RELATIVE):
+    return max(relative * value, ABSOLUTE)
+
+
+def disable_value(library, name, index_1):
+    """The Liberty's disable table at index_1, in seconds, which must be the same at every load."""
+    table = library.table(CELL, "PAD", "EN", name, "three_state_disable")
+    rows = [table.at(index_1, load) for load in table.index_2]
+    if max(rows) - min(rows) > 1e-9 * max(abs(r) for r in rows):
+        raise Failure(f"{table.where}: the disable differs between loads")
+    return rows[0] * library.time_unit
+
+
+def agrees(what, name, measured, expected, relative):
+    """Prints one comparison and tells whether it lies inside the band."""
+    error = measured - expected
+    verdict = "ok" if abs(error) <= allowed(expected, relative) else "FAIL"
+    print(f"{what}: ngspice {measured * 1e12:.2f} ps, {name} {expected * 1e12:.2f} ps, "
+          f"difference {error * 1e12:+.2f} ps of {allowed(expected, relative) * 1e12:.1f} ps allowed, {verdict}")
+    return verdict == "ok"
 
 
 def main():
@@ -76,18 +112,15 @@ def main():
     start = deck_parameter(deck, "start", deck_path)
     # EN crosses 50 % half way down its ramp
     crossing = start + transition / 0.6 / 2
-    measured = {"cell_fall": turned_off(waveform(high_path), start, high_path) - crossing,
-                "cell_rise": turned_off(waveform(low_path), start, low_path) - crossing}
+    high, low = waveform(high_path), waveform(low_path)
+    measured = {"cell_fall": turned_off(high, start, high_path) - crossing,
+                "cell_rise": turned_off(low, start, low_path) - crossing,
+                "fall_transition": fall_time(high, start, high_path),
+                "rise_transition": fall_time(low, start, low_path)}
 
     library = Library(liberty_path)
     index_1 = transition / library.time_unit
-    expected = {}
-    for name in measured:
-        table = library.table(CELL, "PAD", "EN", name, "three_state_disable")
-        rows = [table.at(index_1, load) for load in table.index_2]
-        if max(rows) - min(rows) > 1e-9 * max(abs(r) for r in rows):
-            raise Failure(f"{table.where}: the disable differs between loads")
-        expected[name] = rows[0] * library.time_unit
+    expected = {name: disable_value(library, name, index_1) for name in measured}
     print(f"{CELL} EN to PAD, disable, at input transition {index_1:g} in Liberty units")
 
     failures = 0
@@ -95,12 +128,9 @@ def main():
     if gap <= max(allowed(expected["cell_rise"]), allowed(expected["cell_fall"])):
         failures += 1
         print(f"FAIL: the Liberty's 0 to z and 1 to z differ by {gap * 1e12:.1f} ps, within the tolerance")
-    for name, what in (("cell_rise", "0 to z"), ("cell_fall", "1 to z")):
-        error = measured[name] - expected[name]
-        verdict = "ok" if abs(error) <= allowed(expected[name]) else "FAIL"
-        failures += verdict != "ok"
-        print(f"{what}: ngspice {measured[name] * 1e12:.2f} ps, {name} {expected[name] * 1e12:.2f} ps, "
-              f"difference {error * 1e12:+.2f} ps of {allowed(expected[name]) * 1e12:.1f} ps allowed, {verdict}")
+    for name, what, relative in (("cell_rise", "0 to z", RELATIVE), ("cell_fall", "1 to z", RELATIVE),
+                                 ("rise_transition", "0 to z", BAND), ("fall_transition", "1 to z", BAND)):
+        failures += not agrees(what, name, measured[name], expected[name], relative)
     if failures:
         print(f"char_disable_plain: {failures} checks failed", file=sys.stderr)
         return 1
