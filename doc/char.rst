@@ -311,6 +311,12 @@ most 2.1 % or 1.4 ps. The output's internal energy moved by up to 28 fJ,
 which is small beside the load's C V² of 11.5 pJ at 8 pF but up to 28 % of
 the internal energy itself at the largest loads.
 
+The disable runs take a largest step of 2 ps. The current's fall from nine
+tenths to a tenth lasts about 20 ps in the quickest case, and its crossings
+are read off a straight line between steps. The deck of
+``char_disable_fast`` run with a 2 ps step in place of its own 0.2 ps gave
+asseg_w4's transitions at fast within 0.07 ps of its own.
+
 The Liberty file gives each segment ``pg_pin`` groups, with VDDD as
 ``primary_power``, VSSD as ``primary_ground`` and VSS as ``backup_ground``,
 ``voltage_map`` entries for the three, and ``related_power_pin`` and
@@ -626,12 +632,12 @@ disable is the same at every load.
      - 233.7
      - 276.8
    * - asseg_w16 EN to PAD, disable
-     - 157.8
+     - 157.0
      - 98.4
-     - 211.8
-     - 132.3
-     - 120.5
-     - 69.9
+     - 210.3
+     - 132.1
+     - 118.2
+     - 68.1
    * - asseg_w4 D to PAD
      - 939.6
      - 881.8
@@ -647,12 +653,12 @@ disable is the same at every load.
      - 615.2
      - 639.0
    * - asseg_w4 EN to PAD, disable
-     - 133.0
-     - 101.9
-     - 180.8
-     - 137.6
-     - 100.1
-     - 71.3
+     - 132.8
+     - 102.0
+     - 179.8
+     - 137.4
+     - 97.6
+     - 70.9
    * - asseg_w6 D to PAD
      - 671.9
      - 634.0
@@ -668,12 +674,12 @@ disable is the same at every load.
      - 445.1
      - 482.0
    * - asseg_w6 EN to PAD, disable
-     - 150.3
-     - 100.0
-     - 201.9
-     - 135.4
-     - 111.8
-     - 70.5
+     - 149.2
+     - 99.9
+     - 200.3
+     - 135.2
+     - 111.2
+     - 69.2
    * - asseg_w8 D to PAD
      - 539.1
      - 508.7
@@ -689,12 +695,12 @@ disable is the same at every load.
      - 360.9
      - 405.4
    * - asseg_w8 EN to PAD, disable
-     - 162.5
+     - 160.2
      - 99.9
-     - 216.6
-     - 135.4
-     - 121.5
-     - 70.5
+     - 215.5
+     - 135.1
+     - 120.7
+     - 69.2
 
 .. list-table::
    :header-rows: 1
@@ -808,9 +814,9 @@ Each corner takes 39 ngspice runs for the combinational cells, the four
 segments add 40, and asdff adds 82 runs for its arcs, quiet edges,
 capacitances and leakage and 108 constraint searches of about 12 bisection
 rounds. With all eight processors
-of the development machine, while other characterisations ran beside it,
-``make lib`` took 363 s at typ, 197 s at slow and 299 s at fast. The wall time of a clean-clone run of ``.ci/run`` on two processors
-is in its log after ``aslew char``. The segments alone, from a copy of
+of the development machine, ``make lib`` took 209 s at typ, 205 s at slow
+and 194 s at fast. The wall time of a clean-clone run of ``.ci/run`` on two
+processors is in its log after ``aslew char``. The segments alone, from a copy of
 ``cells/char.toml`` that holds only them, took 81 s at typ and 74 s at slow
 with ``-j 2`` on the development machine while other work ran beside it.
 

@@ -15,7 +15,7 @@ module asseg_w16 (D, EN, PAD, VDDD, VSSD, VSS);
 
     specify
         (D => PAD) = (0.338, 0.322);
-        (EN => PAD) = (0.335, 0.391, 0.158, 0.335, 0.098, 0.391);
+        (EN => PAD) = (0.335, 0.391, 0.157, 0.335, 0.098, 0.391);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module asseg_w6 (D, EN, PAD, VDDD, VSSD, VSS);
 
     specify
         (D => PAD) = (0.672, 0.634);
-        (EN => PAD) = (0.669, 0.697, 0.150, 0.669, 0.100, 0.697);
+        (EN => PAD) = (0.669, 0.697, 0.149, 0.669, 0.100, 0.697);
     endspecify
 endmodule
 `endcelldefine

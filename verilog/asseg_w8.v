@@ -15,7 +15,7 @@ module asseg_w8 (D, EN, PAD, VDDD, VSSD, VSS);
 
     specify
         (D => PAD) = (0.539, 0.509);
-        (EN => PAD) = (0.536, 0.582, 0.162, 0.536, 0.100, 0.582);
+        (EN => PAD) = (0.536, 0.582, 0.160, 0.536, 0.100, 0.582);
     endspecify
 endmodule
 `endcelldefine

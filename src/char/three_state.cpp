@@ -23,7 +23,9 @@ constexpr double hold_inside = 0.1;
 constexpr double current_share = 0.1;
 constexpr double disable_edge_start = 0.5;
 constexpr double disable_settle = 1.0;
-constexpr double disable_step = 0.01;
+// the current falls from nine tenths to a tenth in about 20 ps in the quickest case, and the
+// crossings are read off a straight line between steps, so the largest step gives that fall ten points
+constexpr double disable_step = 0.002;
 // the output's capacitance: its source rises here and falls one window later
 constexpr double capacitance_edge = 1.0;
 constexpr double capacitance_window = 1.0;
@@ -216,12 +218,11 @@ std::string disable_deck(const Settings& s, const Corner& corner, const Cell& ce
             const double r = ramp_ns(s, s.slews_ns[i]);
             const double edge = disable_edge_start + r / 2;
             const double stop = disable_edge_start + r + disable_settle;
-            const double step = std::min(0.002, r / 20.0);
             Wave enable{output.enable, on, {{edge, !on, s.slews_ns[i]}}};
             for (const auto& [pin, level] : states[k]) deck << "alter vpin_" << pin << " " << (level ? significant(vdd, 9) : "0") << "\n";
             deck << "alter vhold " << held(states[k]) << "\n";
             deck << "alter @vpin_" << output.enable << "[pwl] = [ " << pwl(enable, vdd, s.slew_lower, s.slew_upper) << " ]\n";
-            deck << "tran " << seconds(step) << " " << seconds(stop) << " 0 " << seconds(std::max(step, disable_step)) << "\n";
+            deck << "tran " << seconds(disable_step) << " " << seconds(stop) << " 0 " << seconds(disable_step) << "\n";
             deck << "meas tran before find i(vhold) at=" << seconds(disable_edge_start - 0.01) << "\n";
             deck << "let target = " << significant(current_share, 9) << " * before\n";
             deck << "let start = " << significant(1 - current_share, 9) << " * before\n";
