@@ -18,8 +18,8 @@ Flip-flop ``digitizer_i`` takes T of ``stage_i`` on D and P on CLK, as the
 digitizer will be clocked, so it samples the taps at the falling edge of P.
 Every stage inverts, so ``digitizer_i`` gives its Q to the word for even i and
 its QN for odd i, and a bit of the word is 1 once the rising edge of P has
-passed its tap. Detector ``detector_i`` takes bit i of the word on A and bit
-i + 1 on B.
+passed its tap and reached the flop's D a setup time before P falls. Detector
+``detector_i`` takes bit i of the word on A and bit i + 1 on B.
 
 .. list-table::
    :header-rows: 1

@@ -378,8 +378,11 @@ figures belong to stages 3 and 4, which have line stages on both sides.
 
 A delay runs from 50 % of A to 50 % of Y, and rise and fall name the edge of
 Y. Each is the mean of stages 3 and 4. The mean stage delay is half the sum
-of rise and fall. The code is the 2.0 ns high phase of CLK divided by the
-mean stage delay, rounded down. Each row comes from
+of rise and fall. The last column is the 2.0 ns high phase of CLK divided by
+the mean stage delay, rounded down. This ratio counts the stages that P's edge
+passes in 2.0 ns. The digitizer reads fewer, because each tap reaches its flop
+through the isolation inverter and must arrive a setup time before P falls.
+The project has not yet simulated the digitizer's code. Each row comes from
 ``python3 benches/bench.py stage --corner`` with the corner of its first
 column.
 
@@ -391,7 +394,7 @@ column.
      - Rise (ps)
      - Fall (ps)
      - Mean (ps)
-     - Code
+     - 2.0 ns over mean
    * - typ
      - mos_tt, 1.20 V, 25 °C
      - 202.0
@@ -412,7 +415,8 @@ column.
      - 15
 
 At typ the mean stage delay meets the architecture's target of about 200 ps,
-and the codes of all three corners lie within its range of 2 to 18. The
+and at all three corners the ratio lies within 2 to 18, the architecture's
+range for the code. The
 line's own edge at the input of stage 4 takes 173 ps rising and 181 ps
 falling from 20 % to 80 % at typ. The same bench on the asdff that took D
 through a pass gate gave delays within 1 ps of these, as the isolation
