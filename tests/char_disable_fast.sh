@@ -19,12 +19,5 @@ command -v ngspice >/dev/null || fail "ngspice is not on the path"
 source tests/lib/run_folder.sh
 fresh_run_folder "$run" "$deck"
 
-# ngspice exits 0 after most errors, so its log is read too
-if ! (cd "$run" && ngspice -b deck.sp >ngspice.log 2>&1); then
-  tail -n 20 "$run/ngspice.log" >&2
-  fail "ngspice failed, see $run/ngspice.log"
-fi
-if grep -n -i -e error -e failed "$run/ngspice.log" >&2; then
-  fail "ngspice reported the lines above in $run/ngspice.log"
-fi
+run_plain_deck "$run"
 "${PYTHON_EXE:-python3}" tests/char_disable_fast.py "$deck" "$run/shorter.txt" "$run/longer.txt" lib/aslew_fast.lib

@@ -25,7 +25,7 @@ fall() {
 }
 
 check() {
-  "$python" tests/char_disable_fast.py "$deck" "$run/$1.txt" "$run/$2.txt" "${3:-$library}" 2>&1
+  "$python" tests/char_disable_fast.py "${4:-$deck}" "$run/$1.txt" "$run/$2.txt" "${3:-$library}" 2>&1
 }
 
 expect() {
@@ -69,15 +69,8 @@ expect "the two runs swapped" fail "FAIL" longer shorter
 expect "missing run" fail "nowhere.txt: cannot read" shorter nowhere
 expect "no rise transition" fail "has 0 rise_transition tables" shorter longer tests/cases/hand/disable_fast_no_transition.lib
 expect "missing library" fail "nowhere.lib: cannot read" shorter longer tests/cases/hand/nowhere.lib
-if message=$("$python" tests/char_disable_fast.py tests/cases/char/asseg_disable_plain.sp "$run/shorter.txt" "$run/longer.txt" "$library" 2>&1); then
-  echo "char_disable_fast_limits: a deck without the transitions: accepted"
-  failures=$((failures + 1))
-elif [[ $message != *"0 .param shorter, not one"* ]]; then
-  echo "char_disable_fast_limits: a deck without the transitions: expected '0 .param shorter, not one' in: $message"
-  failures=$((failures + 1))
-else
-  echo "char_disable_fast_limits: a deck without the transitions: refused, ok"
-fi
+expect "a deck without the transitions" fail "0 .param shorter, not one" shorter longer "$library" \
+  tests/cases/char/asseg_disable_plain.sp
 
 ((failures)) && exit 1
 exit 0
